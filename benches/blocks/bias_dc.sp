@@ -1,16 +1,14 @@
 bias generator dc sweep
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/blora_bias.spice
 .include cells/blora_ota.spice
 .include cells/blora_startup.spice
 .option num_threads=1
-.temp 27
-.param vnom=3.3
-.csparam vsupply={vnom}
+.param vdd=3.3
+.csparam vsupply={vdd}
 .param mode=0
 
 * SUPPLY AND CONTROLS
-VSUP sup 0 {vnom}
+VSUP sup 0 {vdd}
 RSUP sup vdd 10
 EENA ena_src 0 sup 0 1
 ELP lp_src 0 sup 0 {mode}
@@ -71,6 +69,7 @@ CPB pb 0 1p
 
 .control
 set num_threads=1
+
 foreach m 0 1
   alterparam mode=$m
   reset
@@ -83,13 +82,8 @@ foreach m 0 1
   meas dc ib_max max ib from=2.7 to=5.5
   meas dc ib_min min ib from=2.7 to=5.5
   meas dc isup_nom find isup at=$&vsupply
-  let spread = 100*(ib_max-ib_min)/ib_nom
-  let ib27 = ib_27*1e9
-  let ibnom = ib_nom*1e9
-  let ib55 = ib_55*1e9
-  let isupnom = isup_nom*1e6
-  let vmax = vecmax(v(xbias.s))
-  * thin-oxide pairs of XGD, XR1 and XR2
+
+* THIN-OXIDE PAIRS OF XGD, XR1 AND XR2
   let g = v(xbias.g)
   let s = v(xbias.s)
   let r1 = v(xbias.r1)
@@ -114,15 +108,42 @@ foreach m 0 1
   if q > vpair
     let vpair = q
   end
+  let vmax = vecmax(s)
   let vda = v(da)
   let vpb = v(pb)
   meas dc da_nom find vda at=$&vsupply
+  meas dc g_nom find g at=$&vsupply
   meas dc pb_27 find vpb at=2.7
   meas dc pb_55 find vpb at=5.5
-  echo "mode = $m"
-  let vg = v(xbias.g)
-  meas dc g_nom find vg at=$&vsupply
-  print ib27 ibnom ib55 spread isupnom vmax vpair da_nom g_nom pb_27 pb_55
+
+* RUNNING STATE
+* Every point from 2.7 to 5.5 V must carry at least half of the typical I_B
+* (100 nA at full rate, 25 nA in low power), or the sweep's figures are not printed.
+  let floor = 50e-9
+  if $m = 1
+    let floor = 12.5e-9
+  end
+  if ib_min ge floor
+    let ib_27_na = ib_27*1e9
+    let ib_na = ib_nom*1e9
+    let ib_55_na = ib_55*1e9
+    let ib_spread_pct = 100*(ib_max-ib_min)/ib_nom
+    let isup_ua = isup_nom*1e6
+    echo "ib_27_na_lp$m = $&ib_27_na"
+    echo "ib_na_lp$m = $&ib_na"
+    echo "ib_55_na_lp$m = $&ib_55_na"
+    echo "ib_spread_pct_lp$m = $&ib_spread_pct"
+    echo "isup_ua_lp$m = $&isup_ua"
+    echo "s_max_v_lp$m = $&vmax"
+    echo "thin_pair_v_lp$m = $&vpair"
+    echo "da_v_lp$m = $&da_nom"
+    echo "g_v_lp$m = $&g_nom"
+    echo "pb_27_v_lp$m = $&pb_27"
+    echo "pb_55_v_lp$m = $&pb_55"
+  else
+    let ib_min_na = ib_min*1e9
+    echo "bias_dc: lp = $m leaves the running state, I_B falls to $&ib_min_na nA"
+  end
 end
 .endc
 .end

@@ -1,11 +1,12 @@
-blora_core temperature coefficient over trim codes, tt, 3.3 V
+blora_core temperature coefficient over trim codes
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/blora_core.spice
 .option num_threads=1
+.param vdd=3.3
+.csparam vsup={vdd}
 
 * SUPPLY AND BIAS
-VDD vdd 0 3.3
+VDD vdd 0 {vdd}
 XPREF pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 * Sink in nA set by viset. Its temperature law is chosen by vlaw: 0 constant,
 * 1 proportional to absolute temperature, 2 square root of it (mobility times UT^2).
@@ -16,19 +17,19 @@ VLAW law 0 0
 * CONTROL PINS
 VENAB enab 0 0
 VLP lp 0 0
-VLPB lpb 0 3.3
+VLPB lpb 0 {vdd}
 VTB0 tb0 0 0
 VTB1 tb1 0 0
 VTB2 tb2 0 0
 VTB3 tb3 0 0
 VTB4 tb4 0 0
 VTB5 tb5 0 0
-VTBB0 tbb0 0 3.3
-VTBB1 tbb1 0 3.3
-VTBB2 tbb2 0 3.3
-VTBB3 tbb3 0 3.3
-VTBB4 tbb4 0 3.3
-VTBB5 tbb5 0 3.3
+VTBB0 tbb0 0 {vdd}
+VTBB1 tbb1 0 {vdd}
+VTBB2 tbb2 0 {vdd}
+VTBB3 tbb3 0 {vdd}
+VTBB4 tbb4 0 {vdd}
+VTBB5 tbb5 0 {vdd}
 
 * CORE AND BUFFER INPUT LOAD
 XCORE vdd 0 pb enab lp lpb tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5 vcore blora_core
@@ -36,7 +37,6 @@ CL vcore 0 100f
 
 .control
 set num_threads=1
-set vsup = 3.3
 
 * RESULT VECTORS
 * index = law*14 + mode*7 + (N - 1)
@@ -48,6 +48,7 @@ let stressv = vector(42)
 let vsdv = vector(42)
 let iddv = vector(42)
 let npts = vector(42)
+let okv = vector(42)
 
 * SWEEPS
 foreach law 0 1 2
@@ -55,21 +56,21 @@ foreach law 0 1 2
   foreach mode 0 1
     if $mode = 1
       alter viset dc = 25
-      alter vlp dc = $vsup
+      alter vlp dc = $&vsup
       alter vlpb dc = 0
     else
       alter viset dc = 100
       alter vlp dc = 0
-      alter vlpb dc = $vsup
+      alter vlpb dc = $&vsup
     end
     foreach n 0 1 2 3 4 5 6
       foreach k 0 1 2 3 4 5
         if $k < $n
-          alter vtb$k dc = $vsup
+          alter vtb$k dc = $&vsup
           alter vtbb$k dc = 0
         else
           alter vtb$k dc = 0
-          alter vtbb$k dc = $vsup
+          alter vtbb$k dc = $&vsup
         end
       end
       dc temp -40 125 5
@@ -91,8 +92,8 @@ foreach law 0 1 2
       let stress = vecmax(v(xcore.g5) - v(xcore.s0))
       let stress4 = vecmax(v(xcore.g4) - v(xcore.s0))
       let stress = (stress + stress4 + abs(stress - stress4))/2
-      let vsd = vecmin($vsup - v(xcore.g5))
-      let vsdf = vecmin($vsup - v(xcore.f5))
+      let vsd = vecmin($&vsup - v(xcore.g5))
+      let vsdf = vecmin($&vsup - v(xcore.f5))
       let vsd = (vsd + vsdf - abs(vsd - vsdf))/2
       let idd = -i(vdd)
       let idd27 = idd[13] + 0.4*(idd[14] - idd[13])
@@ -104,6 +105,7 @@ foreach law 0 1 2
       let const.vsdv[idx] = vsd
       let const.iddv[idx] = idd27
       let const.npts[idx] = length(vc)
+      let const.okv[idx] = (length(vc) ge 34) & (vecmin(vc) ge 1)
       destroy $curplot
     end
   end
@@ -111,11 +113,14 @@ end
 setplot const
 
 * REPORT
+* A sweep is in the running state when all 34 points converged and VCORE stays at
+* or above 1 V. Only such sweeps give figures.
 let ok = 1
 let j = 0
 while j < 42
-  if npts[j] < 34
+  if okv[j] = 0
     let ok = 0
+    echo "core_tc: sweep $&j leaves the running state ($&npts[$&j] points)"
   end
   let j = j + 1
 end
@@ -129,7 +134,7 @@ foreach law 0 1 2
   if $law = 2
     set tag = "_sqrt"
   end
-  let best = 0
+  let best = -1
   let j = 0
   while j < 7
     let jf = $law*14 + j
@@ -137,41 +142,65 @@ foreach law 0 1 2
     let a = tcv[jf]
     let b = tcv[jl]
     let nn = j + 1
-    echo "tc_full_n$&nn$tag = $&a"
-    echo "tc_low_n$&nn$tag = $&b"
-    if tcv[jf] < tcv[$law*14 + best]
-      let best = j
+    if okv[jf] = 1
+      echo "tc_full_n$&nn$tag = $&a"
+      if best < 0
+        let best = j
+      end
+      if tcv[jf] < tcv[$law*14 + best]
+        let best = j
+      end
+    end
+    if okv[jl] = 1
+      echo "tc_low_n$&nn$tag = $&b"
     end
     let j = j + 1
   end
-  let jf = $law*14 + best
-  let jl = jf + 7
-  let nbest = best + 1
-  let a = tcv[jf]
-  let b = tcv[jl]
-  let c = v27v[jf]
-  let d = v27v[jl]
-  let e = iddv[jf]*1e6
-  let f = iddv[jl]*1e6
-  echo "best_n$tag = $&nbest"
-  echo "tc_full_ppm$tag = $&a"
-  echo "tc_low_ppm$tag = $&b"
-  echo "vcore_27_v$tag = $&c"
-  echo "vcore_27_low_v$tag = $&d"
-  echo "idd_27_ua$tag = $&e"
-  echo "idd_27_low_ua$tag = $&f"
+  if best < 0
+    echo "core_tc: no full-rate sweep of law $law is in the running state"
+  else
+    let jf = $law*14 + best
+    let jl = jf + 7
+    let nbest = best + 1
+    let a = tcv[jf]
+    let c = v27v[jf]
+    let e = iddv[jf]*1e6
+    echo "best_n$tag = $&nbest"
+    echo "tc_full_ppm$tag = $&a"
+    echo "vcore_27_v$tag = $&c"
+    echo "idd_27_ua$tag = $&e"
+    if okv[jl] = 1
+      let b = tcv[jl]
+      let d = v27v[jl]
+      let f = iddv[jl]*1e6
+      echo "tc_low_ppm$tag = $&b"
+      echo "vcore_27_low_v$tag = $&d"
+      echo "idd_27_low_ua$tag = $&f"
+    end
+  end
 end
 
-let a = v27v[2]
-let b = v27v[9]
-echo "vcore_27_default_v = $&a"
-echo "vcore_27_default_low_v = $&b"
-let a = vecmin(vdsv)
-let b = vecmax(stressv)
-let c = vecmin(vsdv)
-echo "min_up_vds_ut = $&a"
-echo "max_nfet_v = $&b"
-echo "min_vsd_g5_v = $&c"
+* DEFAULT CODE AND HEADROOM
+if okv[2] = 1
+  let a = v27v[2]
+  let a2 = tcv[2]
+  echo "vcore_27_default_v = $&a"
+  echo "tc_full_default_ppm = $&a2"
+end
+if okv[9] = 1
+  let b = v27v[9]
+  let b2 = tcv[9]
+  echo "vcore_27_default_low_v = $&b"
+  echo "tc_low_default_ppm = $&b2"
+end
+if ok = 1
+  let a = vecmin(vdsv)
+  let b = vecmax(stressv)
+  let c = vecmin(vsdv)
+  echo "min_up_vds_ut = $&a"
+  echo "max_nfet_v = $&b"
+  echo "min_vsd_g5_v = $&c"
+end
 .endc
 
 .end
