@@ -1,15 +1,13 @@
 bias generator loop phase margin
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/blora_bias.spice
 .include cells/blora_ota.spice
 .include cells/blora_startup.spice
 .option num_threads=1
-.temp 27
-.param vnom=3.3
+.param vdd=3.3
 .param mode=0 cpb=1p
 
 * SUPPLY AND CONTROLS
-VSUP sup 0 {vnom}
+VSUP sup 0 {vdd}
 RSUP sup vdd 10
 EENA ena_src 0 sup 0 1
 ELP lp_src 0 sup 0 {mode}
@@ -74,11 +72,36 @@ CPB pb 0 {cpb}
 
 .control
 set num_threads=1
+
+* PB CAPACITANCE: 1 pF nominal, then 0.5 and 3 pF
 foreach c 1p 0.5p 3p
+  set tag = ""
+  if $c = 0.5p
+    set tag = "_cpb_0p5"
+  end
+  if $c = 3p
+    set tag = "_cpb_3p"
+  end
   foreach m 0 1
     alterparam mode=$m
     alterparam cpb=$c
     reset
+
+* RUNNING STATE
+* at least half of the typical I_B (100 nA full rate, 25 nA low power)
+    op
+    let ib_na = 1e9*i(vload)/40
+    let floor_na = 50
+    if $m = 1
+      let floor_na = 12.5
+    end
+    if ib_na ge floor_na
+      set running = 1
+    else
+      set running = 0
+    end
+    destroy $curplot
+
     alter VPRB ac = 1
     alter IINJ ac = 0
     ac dec 20 10 100meg
@@ -95,9 +118,12 @@ foreach c 1p 0.5p 3p
     meas ac ugf when tmag=1
     meas ac ph_ugf find tph when tmag=1
     let pm = 180 + ph_ugf
-    echo "cpb = $c"
-    echo "bias_pm_deg_lp$m = $&pm"
-    echo "bias_ugf_hz_lp$m = $&ugf"
+    if $running = 1
+      echo "bias_pm_deg_lp$m$tag = $&pm"
+      echo "bias_ugf_hz_lp$m$tag = $&ugf"
+    else
+      echo "bias_loop: lp = $m, cpb = $c is not the running state"
+    end
   end
 end
 .endc
