@@ -35,8 +35,30 @@ signoff:
 test:
 	tclsh scripts/ci_test.tcl
 
-core model crossings:
+core model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# CROSSINGS OF THE RANGES
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
+CROSSING_BENCHES := bias_dc bias_start bias_loop buffer_loop core_tc tb
+CROSSING_RUNS := build/crossings/runs
+
+# Two runs at a time, one core each. A run's exit status goes beside its log, so that the
+# table shows a failed run as FAIL.
+crossings:
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	git log -1 --format='commit %H (%cd)' > $(CROSSING_RUNS)/commit
+	date -u '+run %Y-%m-%d %H:%M UTC' >> $(CROSSING_RUNS)/commit
+	git status --short cells benches | sed 's/^/uncommitted: /' >> $(CROSSING_RUNS)/commit
+	{ for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    echo benches/blocks.toml $$bench $$corner; done; done; \
+	  for corner in ss_cold ff_hot; do echo signoff/blora.toml startup $$corner --at ramp_us=10000; done; } | \
+	xargs -P 2 -L 1 sh -c 'out=$(CROSSING_RUNS)/$$1.$$2; mkdir -p $$out; \
+	    signoff sim $$0 $$1 --corner $$2 $$3 $$4 -j 1 --out $$out > $$out/sim.log 2>&1; echo $$? > $$out/status; \
+	    echo "$$1 at $$2: exit `cat $$out/status`"'
+	tclsh scripts/crossings_table.tcl $(CROSSING_RUNS) > $(CROSSING_RUNS)/table.md; status=$$?; \
+	    cat $(CROSSING_RUNS)/table.md; exit $$status
 
 clean:
 	rm -rf build spec
