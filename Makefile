@@ -55,7 +55,7 @@ crossings:
 	    echo benches/blocks.toml $$bench $$corner; done; done; \
 	  for corner in ss_cold ff_hot; do echo signoff/blora.toml startup $$corner --at ramp_us=10000; done; } | \
 	xargs -P 2 -L 1 sh -c 'out=$(CROSSING_RUNS)/$$1.$$2; mkdir -p $$out; \
-	    signoff sim $$0 $$1 --corner $$2 $$3 $$4 -j 1 --out $$out > $$out/sim.log 2>&1; echo $$? > $$out/status; \
+	    signoff sim $$0 $$1 --corner $$2 $$3 $$4 -j 1 --out $$out/sim > $$out/sim.log 2>&1; echo $$? > $$out/status; \
 	    echo "$$1 at $$2: exit `cat $$out/status`"'
 	tclsh scripts/crossings_table.tcl $(CROSSING_RUNS) > $(CROSSING_RUNS)/table.md; status=$$?; \
 	    cat $(CROSSING_RUNS)/table.md; exit $$status

@@ -55,7 +55,7 @@ proc read_file {path} {
 # Lines 'name = number' of the logs of each point of a run, the last value of each name.
 proc run_figures {folder} {
     set points [dict create]
-    foreach log [lsort [glob -nocomplain -directory $folder spec/*/*/run.log spec/*/*/post.log]] {
+    foreach log [lsort [glob -nocomplain -directory $folder sim/spec/*/*/run.log sim/spec/*/*/post.log]] {
         set point [file tail [file dirname $log]]
         foreach line [split [read_file $log] "\n"] {
             if {[regexp {^([A-Za-z_]\w*) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
@@ -71,7 +71,7 @@ set base [lindex $argv 0]
 if {![file isdirectory $base]} { fail "no run folder $base" }
 
 # RUNS
-# Each folder is BENCH.CORNER with the exit status of signoff sim in the file status.
+# Each folder is BENCH.CORNER: signoff output in sim, its log in sim.log, its exit status in status.
 set runs [dict create]
 set causes {}
 foreach folder [lsort [glob -nocomplain -type d -directory $base *.*]] {
