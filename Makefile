@@ -57,6 +57,7 @@ crossings:
 	xargs -P 2 -L 1 sh -c 'out=$(CROSSING_RUNS)/$$1.$$2; mkdir -p $$out; \
 	    signoff sim $$0 $$1 --corner $$2 $$3 $$4 -j 1 --out $$out/sim > $$out/sim.log 2>&1; echo $$? > $$out/status; \
 	    echo "$$1 at $$2: exit `cat $$out/status`"'
+	git status --short cells benches | sed 's/^/uncommitted at the end: /' >> $(CROSSING_RUNS)/commit
 	tclsh scripts/crossings_table.tcl $(CROSSING_RUNS) > $(CROSSING_RUNS)/table.md; status=$$?; \
 	    cat $(CROSSING_RUNS)/table.md; exit $$status
 
