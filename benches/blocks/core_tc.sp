@@ -49,6 +49,7 @@ let vsdv = vector(42)
 let iddv = vector(42)
 let npts = vector(42)
 let okv = vector(42)
+let vminv = vector(42)
 
 * SWEEPS
 foreach law 0 1 2
@@ -105,6 +106,7 @@ foreach law 0 1 2
       let const.vsdv[idx] = vsd
       let const.iddv[idx] = idd27
       let const.npts[idx] = length(vc)
+      let const.vminv[idx] = vecmin(vc)
       let const.okv[idx] = (length(vc) ge 34) & (vecmin(vc) ge 1)
       destroy $curplot
     end
@@ -120,7 +122,9 @@ let j = 0
 while j < 42
   if okv[j] = 0
     let ok = 0
-    echo "core_tc: sweep $&j leaves the running state ($&npts[$&j] points)"
+    let points = npts[j]
+    let lowest = vminv[j]
+    echo "core_tc: sweep $&j leaves the running state, $&points points, VCORE down to $&lowest V"
   end
   let j = j + 1
 end
