@@ -31,7 +31,7 @@ Limits are the specification's rows and the project's own rows. The generator's 
 
 ## Results
 
-The run was `make crossings` in a clean clone of commit 69cc647 on 2026-12-24 at 23:43 UTC, with no uncommitted change, in 1 min 33 s.
+The run was `make crossings` in a clean clone of commit 249fc4c on 2026-12-24 at 23:49 UTC, in 1 min 58 s. An earlier run on commit 69cc647, whose benches and circuits are the same, gave the same figures.
 
 | bench | figure | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
