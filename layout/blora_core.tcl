@@ -1,0 +1,433 @@
+# MIRROR UNITS
+# One line a row of the array, one letter a W=2 L=4 unit, point-symmetric about the
+# centre unit. The dummy ring is added around it.
+set array {
+    vvv
+    1p1
+    v5v
+    2e2
+    vvv
+    aqd
+    434
+    cqb
+    vvv
+    2f2
+    vqv
+    1p1
+    vvv
+}
+set feed {v VCORE 1 G1 2 G2 3 G3 4 G4 p F4 5 G5 q F5 a T0 b T1 c T2 d T3 e T4 f T5}
+
+# SCCT STAGES
+# down fingers, up finger W and L, up fingers in each sub-row
+set stages {
+    {5 2 0.5 {16 16 16 16}}
+    {5 2 0.5 {16 16 16 16}}
+    {4 4 1   {11 11 11}}
+    {3 4 1   {14 14 13}}
+    {3 4 1   {14 14 13}}
+}
+
+# SWITCHES
+# left strip, shared strip, right strip, left gate, right gate
+set switches {
+    {G3 T0 S2 TBB0 TB0} {G3 T1 S2 TBB1 TB1} {G3 T2 S2 TBB2 TB2}
+    {G3 T3 S2 TBB3 TB3} {G3 T4 S2 TBB4 TB4} {G3 T5 S2 TBB5 TB5}
+    {G4 F4 S4 LP LP_B} {G5 F5 VCORE LP LP_B}
+}
+
+# bus columns between the stack and the mirror array
+set bus {G1 G2 S2 G3 T0 T1 T2 T3 T4 T5 G4 S4 F4 G5 F5 VCORE}
+
+# DRAWING HELPERS
+proc c {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
+proc rect {layer x0 y0 x1 y1} {
+    box [c [expr {min($x0, $x1)}]] [c [expr {min($y0, $y1)}]] \
+        [c [expr {max($x0, $x1)}]] [c [expr {max($y0, $y1)}]]
+    paint $layer
+}
+proc hline {layer x0 x1 y} { rect $layer $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}] }
+proc vline {layer x y0 y1} { rect $layer [expr {$x - 0.16}] $y0 [expr {$x + 0.16}] $y1 }
+proc via {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+proc pin {layer x y net} {
+    box [c $x] [c $y] [c $x] [c $y]
+    label $net FreeSans 0.2um 0 0 0 c $layer
+}
+
+# Place a generated device by its first strip and the bottom of its diffusion.
+set made {}
+proc fet {type w l nf x0 yb} {
+    global made
+    set key [list $type $w $l $nf]
+    if {![dict exists $made $key]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$type scratch w $w l $l nf $nf \
+            guard 0 topc 1 botc 0
+        dict set made $key [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    set lift [expr {[string match pfet* $type] ? 0.18 : 0.155}]
+    set x [expr {$x0 + $nf * ($l + 0.29) / 2.0}]
+    set y [expr {$yb + $w / 2.0 + $lift}]
+    box 0 0 0 0
+    getcell [dict get $made $key] child 0 0 parent [c $x] [c $y]
+}
+
+snap internal
+load blora_core
+
+# SCCT STACK
+set pitch 17.6
+set stackx0 6.0
+set stacky0 16.0
+set riserleft [expr {$stackx0 + 0.6}]
+set downx0 [expr {$stackx0 + 2.0}]
+set gapx [expr {$downx0 + 26.8}]
+set upx0 [expr {$gapx + 1.0}]
+set riserright [expr {$upx0 + 20.3}]
+set clampx [expr {$riserright + 2.9}]
+set stackx1 [expr {$clampx + 2.9}]
+set stacky1 [expr {$stacky0 + 0.8 + 5 * $pitch}]
+set busx0 [expr {$stackx1 + 6.5}]
+foreach net $bus { set busx($net) [expr {$busx0 + 0.7 * [lsearch $bus $net]}] }
+set busx1 [expr {$busx0 + 0.7 * [llength $bus]}]
+
+set k 0
+foreach stage $stages {
+    lassign $stage down upw upl rows
+    incr k
+    set source [expr {$k == 1 ? "S0" : "S[expr {$k - 1}]"}]
+    set drain [expr {$k == 5 ? "VCORE" : "S$k"}]
+    set gate G$k
+    set yb [expr {$stacky0 + 0.8 + ($k - 1) * $pitch}]
+
+    # down device, dummy finger on the left
+    fet nfet_01v8 16 4 [expr {$down + 1}] $downx0 $yb
+    set last 0
+    for {set i 0} {$i <= $down + 1} {incr i} {
+        set x [expr {$downx0 + 4.29 * $i}]
+        if {$i == 0 || ($i - 1) % 2 == 0} {
+            via $x [expr {$yb + 1.0}]
+            set last $x
+        } else {
+            via $x [expr {$yb + 15.0}]
+        }
+    }
+    hline metal2 $riserleft $last [expr {$yb + 1.0}]
+    hline metal2 $riserleft $gapx [expr {$yb + 15.0}]
+    rect metal1 [expr {$downx0 + 4.455}] [expr {$yb + 16.16}] \
+        [expr {$downx0 + 4.29 * ($down + 1) - 0.165}] [expr {$yb + 16.39}]
+    rect metal1 [expr {$downx0 - 0.115}] [expr {$yb + 15.7}] \
+        [expr {$downx0 + 0.6}] [expr {$yb + 16.39}]
+    set gatex [expr {$downx0 + 4.29 * $down + 2.145}]
+    via $gatex [expr {$yb + 16.275}]
+    hline metal2 $gatex $stackx1 [expr {$yb + 16.275}]
+    lappend stacklines $gate [expr {$yb + 16.275}]
+
+    # up device, sub-rows with a dummy finger on the right
+    set step [expr {$upw == 2 ? 4.0 : 5.4}]
+    set p [expr {$upl + 0.29}]
+    set j 0
+    foreach n $rows {
+        set y0 [expr {$yb + $j * $step}]
+        set ys [expr {$y0 + $upw / 2.0}]
+        fet nfet_01v8 $upw $upl [expr {$n + 1}] $upx0 $y0
+        set last 0
+        for {set i 0} {$i <= $n + 1} {incr i} {
+            set x [expr {$upx0 + $p * $i}]
+            if {$i == $n + 1 || ($n - $i) % 2 == 0} {
+                rect metal1 [expr {$x - 0.115}] [expr {$y0 + $upw - 0.1}] \
+                    [expr {$x + 0.115}] [expr {$y0 + $upw + 0.39}]
+            } else {
+                via $x $ys
+                set last $x
+            }
+        }
+        rect metal1 [expr {$upx0 - 0.115}] [expr {$y0 + $upw + 0.16}] \
+            $riserright [expr {$y0 + $upw + 0.39}]
+        if {$j == 0} {
+            set stapy $ys
+            if {[info exists busx($drain)]} {
+                hline metal2 $gapx $stackx1 $ys
+                lappend stacklines $drain $ys
+            } else {
+                hline metal2 $gapx [expr {$clampx + 2.145}] $ys
+            }
+        } else {
+            hline metal2 $gapx $last $ys
+        }
+        via $gapx $ys
+        incr j
+    }
+    vline metal1 $gapx [expr {$yb + $upw / 2.0 - 0.16}] [expr {$yb + 15.16}]
+    via $gapx [expr {$yb + 15.0}]
+    vline metal1 $riserright [expr {$stapy - 0.16}] [expr {$yb + 16.435}]
+    via $riserright [expr {$yb + 16.275}]
+
+    # clamp from the middle node onto the gate
+    fet nfet_01v8 0.5 4 1 [expr {$clampx - 2.145}] [expr {$stapy - 0.25}]
+    rect metal1 $riserright [expr {$stapy - 0.16}] [expr {$clampx - 2.03}] [expr {$stapy + 0.16}]
+    rect metal1 [expr {$clampx + 1.9}] [expr {$stapy - 0.25}] \
+        [expr {$clampx + 2.26}] [expr {$stapy + 0.64}]
+    via [expr {$clampx + 2.145}] $stapy
+
+    # source riser to the stage below
+    if {$k > 1} {
+        vline metal1 $riserleft [expr {$yb - $pitch + 14.84}] [expr {$yb + 1.16}]
+        via $riserleft [expr {$yb - $pitch + 15.0}]
+    }
+    via $riserleft [expr {$yb + 1.0}]
+
+    # p-well tie above the row, against latch-up
+    if {$k < 5} {
+        rect ptap [expr {$stackx0 - 1.1}] [expr {$yb + 16.65}] [expr {$stackx1 + 1.1}] [expr {$yb + 17.1}]
+        rect locali [expr {$stackx0 - 1.1}] [expr {$yb + 16.65}] [expr {$stackx1 + 1.1}] [expr {$yb + 17.1}]
+        rect ptapc [expr {$stackx0 - 0.8}] [expr {$yb + 16.79}] [expr {$stackx1 + 0.8}] [expr {$yb + 16.96}]
+    }
+}
+
+# STACK WELLS
+# p-well tie to S0 inside, n-well ring to VDD over the deep n-well edge
+proc ring {layer x0 y0 x1 y1 w} {
+    rect $layer $x0 $y0 $x1 [expr {$y0 + $w}]
+    rect $layer $x0 [expr {$y1 - $w}] $x1 $y1
+    rect $layer $x0 $y0 [expr {$x0 + $w}] $y1
+    rect $layer [expr {$x1 - $w}] $y0 $x1 $y1
+}
+ring ptap [expr {$stackx0 - 1.1}] [expr {$stacky0 - 1.1}] \
+    [expr {$stackx1 + 1.1}] [expr {$stacky1 + 1.1}] 0.6
+ring locali [expr {$stackx0 - 1.1}] [expr {$stacky0 - 1.1}] \
+    [expr {$stackx1 + 1.1}] [expr {$stacky1 + 1.1}] 0.6
+ring ptapc [expr {$stackx0 - 0.95}] [expr {$stacky0 - 0.95}] \
+    [expr {$stackx1 + 0.95}] [expr {$stacky1 + 0.95}] 0.3
+rect dnwell [expr {$stackx0 - 3.0}] [expr {$stacky0 - 3.0}] \
+    [expr {$stackx1 + 3.0}] [expr {$stacky1 + 3.0}]
+ring nwell [expr {$stackx0 - 3.6}] [expr {$stacky0 - 3.6}] \
+    [expr {$stackx1 + 3.6}] [expr {$stacky1 + 3.6}] 1.9
+ring ntap [expr {$stackx0 - 3.2}] [expr {$stacky0 - 3.2}] \
+    [expr {$stackx1 + 3.2}] [expr {$stacky1 + 3.2}] 1.1
+ring locali [expr {$stackx0 - 3.2}] [expr {$stacky0 - 3.2}] \
+    [expr {$stackx1 + 3.2}] [expr {$stacky1 + 3.2}] 1.1
+ring ntapc [expr {$stackx0 - 2.95}] [expr {$stacky0 - 2.95}] \
+    [expr {$stackx1 + 2.95}] [expr {$stacky1 + 2.95}] 0.6
+
+# MIRROR ARRAY
+set arrayx [expr {$busx1 + 6.5}]
+set pbx [expr {$arrayx + 23.6}]
+set vddx [expr {$arrayx + 24.4}]
+set rows [list -----]
+foreach line $array { lappend rows -${line}- }
+lappend rows -----
+set yb 104.0
+foreach line $rows {
+    set nets VDD
+    foreach letter [split $line ""] {
+        if {$letter ne "-" && [dict get $feed $letter] ni $nets} {
+            lappend nets [dict get $feed $letter]
+        }
+    }
+    set j 0
+    foreach letter [split $line ""] {
+        set x [expr {$arrayx + 5.2 * $j}]
+        fet pfet_g5v0d10v5 2 4 1 [expr {$x - 2.145}] $yb
+        set strips [list [expr {$x - 2.145}] VDD]
+        if {$letter eq "-"} {
+            rect metal1 [expr {$x - 2.26}] [expr {$yb + 1.7}] [expr {$x + 2.26}] [expr {$yb + 2.435}]
+        } else {
+            lappend strips [expr {$x + 2.145}] [dict get $feed $letter]
+        }
+        foreach {sx net} $strips {
+            set ty [expr {$yb - 0.75 - 0.7 * [lsearch $nets $net]}]
+            rect metal1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$yb + 0.1}]
+            via $sx $ty
+            if {$net ne "VDD"} {
+                hline metal2 $busx($net) $sx $ty
+                lappend reach($net) $ty
+                lappend tracks $ty
+            }
+        }
+        incr j
+    }
+    hline metal2 [expr {$arrayx - 2.145}] $vddx [expr {$yb - 0.75}]
+    via $vddx [expr {$yb - 0.75}]
+    if {$line ne "-----"} {
+        rect metal1 [expr {$arrayx + 3.22}] [expr {$yb + 2.205}] \
+            [expr {$arrayx + 17.58}] [expr {$yb + 2.435}]
+        via [expr {$arrayx + 15.6}] [expr {$yb + 2.32}]
+        hline metal2 [expr {$arrayx + 15.6}] $pbx [expr {$yb + 2.32}]
+        via $pbx [expr {$yb + 2.32}]
+        if {![info exists pbtop]} { set pbtop [expr {$yb + 2.32}] }
+        set pbbottom [expr {$yb + 2.32}]
+    }
+    set arraybottom [expr {$yb - 0.75}]
+    set yb [expr {$yb - 3.75 - 0.7 * ([llength $nets] - 1)}]
+}
+vline metal1 $pbx [expr {$pbbottom - 0.16}] [expr {$pbtop + 0.16}]
+
+# SWITCH ROW
+set yb [expr {$arraybottom - 3.5}]
+set nets {}
+foreach switch $switches {
+    foreach net [lrange $switch 0 2] { if {$net ni $nets} { lappend nets $net } }
+}
+set i 0
+foreach switch $switches {
+    lassign $switch left shared right leftgate rightgate
+    set x0 [expr {$arrayx - 1.79 + 3.0 * $i}]
+    fet pfet_g5v0d10v5 1 0.5 2 $x0 $yb
+    foreach net [list $left $shared $right] sx [list $x0 [expr {$x0 + 0.79}] [expr {$x0 + 1.58}]] {
+        set ty [expr {$yb - 0.75 - 0.7 * [lsearch $nets $net]}]
+        rect metal1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$yb + 0.1}]
+        via $sx $ty
+        hline metal2 $busx($net) $sx $ty
+        lappend reach($net) $ty
+        lappend tracks $ty
+    }
+    foreach gate [list $leftgate $rightgate] gx [list [expr {$x0 + 0.395}] [expr {$x0 + 1.185}]] {
+        rect metal1 [expr {$gx - 0.23}] [expr {$yb + 1.205}] [expr {$gx + 0.23}] [expr {$yb + 1.435}]
+        if {$gate eq "LP"} {
+            rect metal1 [expr {$gx - 0.115}] [expr {$yb + 1.3}] [expr {$gx + 0.115}] [expr {$yb + 2.26}]
+            lappend lpx $gx
+        } elseif {$gate eq "LP_B"} {
+            via $gx [expr {$yb + 1.32}]
+            lappend lpbx $gx
+        } else {
+            pin metal1 $gx [expr {$yb + 1.32}] $gate
+        }
+    }
+    incr i
+}
+hline metal1 [lindex $lpx 0] [lindex $lpx end] [expr {$yb + 2.1}]
+pin metal1 [lindex $lpx 0] [expr {$yb + 2.1}] LP
+hline metal2 [lindex $lpbx 0] [lindex $lpbx end] [expr {$yb + 1.32}]
+pin metal2 [lindex $lpbx 0] [expr {$yb + 1.32}] LP_B
+set switchbottom [expr {$yb - 0.75 - 0.7 * ([llength $nets] - 1)}]
+
+# MIRROR WELL
+set wellx0 [expr {$arrayx - 4.4}]
+set wellx1 [expr {$vddx + 0.8}]
+set welly0 [expr {$yb - 2.0}]
+set welly1 108.0
+rect nwell $wellx0 $welly0 $wellx1 $welly1
+ring mvntap [expr {$wellx0 + 0.5}] [expr {$welly0 + 0.5}] \
+    [expr {$wellx1 - 0.5}] [expr {$welly1 - 0.5}] 0.6
+ring locali [expr {$wellx0 + 0.5}] [expr {$welly0 + 0.5}] \
+    [expr {$wellx1 - 0.5}] [expr {$welly1 - 0.5}] 0.6
+ring mvntapc [expr {$wellx0 + 0.7}] [expr {$welly0 + 0.7}] \
+    [expr {$wellx1 - 0.7}] [expr {$welly1 - 0.7}] 0.2
+rect mcon [expr {$vddx - 0.085}] [expr {$welly0 + 1.5}] [expr {$vddx + 0.085}] [expr {$welly1 - 1.5}]
+vline metal1 $vddx [expr {$welly0 + 1.0}] 110.16
+
+# Q1 AND DISABLE SWITCH
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 scratch
+set q1 [instance list celldef scratch]
+select cell scratch
+delete
+box 0 0 0 0
+getcell $q1 child 0 0 parent 4.0um 1.5um
+vline metal1 $riserleft 4.0 17.96
+rect locali 7.0 1.63 7.7 2.8
+rect mcon 7.265 1.75 7.435 1.92
+rect metal1 7.2 1.0 7.5 2.0
+via 7.35 1.0
+
+set menx [expr {$arrayx - 3.0}]
+fet nfet_g5v0d10v5 1 1 1 $menx 15.0
+via $menx 15.5
+hline metal2 $busx(VCORE) $menx 15.5
+lappend reach(VCORE) 15.5
+lappend tracks 15.5
+rect metal1 [expr {$menx + 1.175}] 1.0 [expr {$menx + 1.405}] 15.5
+via [expr {$menx + 1.29}] 1.0
+rect metal1 [expr {$menx + 0.165}] 16.16 [expr {$menx + 1.125}] 16.39
+pin metal1 [expr {$menx + 0.645}] 16.275 ENA_B
+rect ptap [expr {$menx + 2.3}] 15.0 [expr {$menx + 2.9}] 16.0
+rect locali [expr {$menx + 2.3}] 15.0 [expr {$menx + 2.9}] 16.0
+rect ptapc [expr {$menx + 2.515}] 15.2 [expr {$menx + 2.685}] 15.8
+rect mcon [expr {$menx + 2.515}] 15.2 [expr {$menx + 2.685}] 15.8
+rect metal1 [expr {$menx + 1.175}] 15.1 [expr {$menx + 2.96}] 15.9
+hline metal2 1.2 [expr {$menx + 1.29}] 1.0
+via 1.2 1.0
+
+# VCORE CAPACITOR
+# Nine 23.35 um units over the stack and the bus, joined on metal 4 along their edges.
+set capx 52.0
+set capy [expr {$switchbottom + 38.8}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 23.35 l 23.35 nx 3 ny 3
+set cap [instance list celldef scratch]
+select cell scratch
+delete
+box 0 0 0 0
+getcell $cap child 0 0 parent [c $capx] [c $capy]
+foreach {left right} {-38.62 -15.66 -12.21 10.75 14.2 37.16} {
+    rect metal4 [expr {$capx + $left}] [expr {$capy - 38.4}] [expr {$capx + $right}] [expr {$capy - 37.4}]
+}
+foreach {left right} {-14.325 -13.805 12.085 12.605 38.495 39.015} {
+    rect metal4 [expr {$capx + $left}] [expr {$capy + 37.4}] [expr {$capx + $right}] [expr {$capy + 38.4}]
+}
+rect metal4 [expr {$capx - 38.62}] [expr {$capy - 39.2}] [expr {$busx(VCORE) + 0.3}] [expr {$capy - 38.4}]
+rect metal4 0.8 [expr {$capy + 38.4}] [expr {$capx + 39.015}] [expr {$capy + 39.2}]
+proc stack {x y} {
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via $x $y
+}
+stack $busx(VCORE) [expr {$capy - 38.8}]
+lappend reach(VCORE) [expr {$capy - 38.8}]
+stack 1.2 [expr {$capy + 38.8}]
+vline metal1 1.2 0.84 [expr {$capy + 38.96}]
+
+# SUPPLY AND BUS
+rect mcon [expr {$stackx0 + 10.0}] [expr {$stacky1 + 2.1}] [expr {$stackx0 + 10.17}] [expr {$stacky1 + 3.2}]
+vline metal1 [expr {$stackx0 + 10.085}] [expr {$stacky1 + 2.0}] 110.16
+via [expr {$stackx0 + 10.085}] 110.0
+hline metal2 [expr {$stackx0 + 10.085}] $vddx 110.0
+via $vddx 110.0
+rect mcon [expr {$riserleft - 0.085}] [expr {$stacky0 - 1.0}] [expr {$riserleft + 0.085}] [expr {$stacky0 - 0.6}]
+# Stack lines step onto a free height on a metal 1 jog where an array track is in the way.
+set jogx [expr {$stackx1 + 0.8}]
+foreach {net y} $stacklines {
+    set free $y
+    for {set n 0} {$n < 100} {incr n} {
+        set clear 1
+        foreach t $tracks { if {abs($t - $free) < 0.7} { set clear 0 } }
+        if {$clear} break
+        set free [expr {$y + 0.05 * ($n / 2 + 1) * (($n % 2) ? -1 : 1)}]
+    }
+    if {$free != $y} {
+        hline metal2 $stackx1 $jogx $y
+        via $jogx $y
+        vline metal1 $jogx [expr {min($y, $free) - 0.16}] [expr {max($y, $free) + 0.16}]
+        via $jogx $free
+        if {abs($free - $y) < 0.7} { vline metal2 $jogx $y $free }
+        hline metal2 $jogx $busx($net) $free
+        set jogx [expr {$jogx + 0.7}]
+    } else {
+        hline metal2 $stackx1 $busx($net) $y
+    }
+    lappend reach($net) $free
+}
+foreach net $bus {
+    set low [tcl::mathfunc::min {*}$reach($net)]
+    set high [tcl::mathfunc::max {*}$reach($net)]
+    vline metal1 $busx($net) [expr {$low - 0.16}] [expr {$high + 0.16}]
+    foreach y $reach($net) { via $busx($net) $y }
+}
+
+# PORTS
+pin metal1 $vddx 109.0 VDD
+pin metal2 20.0 1.0 VSS
+pin metal1 $pbx $pbtop PB
+pin metal1 $busx(VCORE) [expr {$capy - 38.8}] VCORE
+
+gds write build/gds/blora_core.gds
