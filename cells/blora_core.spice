@@ -49,7 +49,8 @@ XCF VCORE VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * The p-well to deep n-well junction is left out: the kit's pw2dn model carries a series
 * resistance that ngspice turns into a near short on S0. Its leakage at 125 C is a few nA
 * into S0, under 0.2% of the Q1 current.
-XDDN VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=5200 perim=290
+* The deep n-well to substrate junction (VDD to VSS) is left out too. Magic extracts neither
+* junction as a device, only as well capacitance, so LVS needs both out of the netlist.
 
 * MIRROR, STAGES 1 AND 2
 * four units each, I_U
