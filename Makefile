@@ -11,7 +11,7 @@ temp_at = $(if $(TEMP),--at temp=$(TEMP))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: tb trimscan mc test unit signoff core model crossings clean
+.PHONY: tb trimscan mc test unit signoff core layout layout-png model crossings clean
 
 # VREF, VCORE and supply current after start-up at one corner
 tb:
@@ -35,7 +35,20 @@ signoff:
 test:
 	tclsh scripts/ci_test.tcl
 
-core model:
+# core GDS from its Magic script, then DRC, LVS and the extracted core bench
+core: layout
+	signoff run signoff/blora_core.toml
+
+layout:
+	rm -rf build/gds
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/blora_core.tcl < /dev/null
+	test -s build/gds/blora_core.gds
+
+layout-png:
+	$(PYTHON_EXE) layout/plot_core.py build/gds/blora_core.gds doc/blora_core_layout.png
+
+model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 # CROSSINGS OF THE RANGES

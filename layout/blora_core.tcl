@@ -2,30 +2,30 @@
 # One line a row of the array, one letter a W=2 L=4 unit, point-symmetric about the
 # centre unit. The dummy ring is added around it.
 set array {
-    vvv
-    1p1
-    v5v
-    2e2
-    vvv
-    aqd
-    434
-    cqb
-    vvv
-    2f2
-    vqv
-    1p1
-    vvv
+    v1v
+    q2q
+    v4v
+    aqp
+    5vq
+    1c2
+    e3f
+    2d1
+    vv5
+    pqb
+    v4v
+    q2q
+    v1v
 }
 set feed {v VCORE 1 G1 2 G2 3 G3 4 G4 p F4 5 G5 q F5 a T0 b T1 c T2 d T3 e T4 f T5}
 
 # SCCT STAGES
 # down fingers, up finger W and L, up fingers in each sub-row
 set stages {
-    {5 2 0.5 {16 16 16 16}}
-    {5 2 0.5 {16 16 16 16}}
-    {4 4 1   {11 11 11}}
-    {3 4 1   {14 14 13}}
-    {3 4 1   {14 14 13}}
+    {10 2 0.5 {32 32 32 32}}
+    {10 2 0.5 {32 32 32 32}}
+    {8  4 1   {22 22 22}}
+    {6  4 1   {28 27 27}}
+    {6  2 0.5 {46 46 46 46}}
 }
 
 # SWITCHES
@@ -87,11 +87,15 @@ set stackx0 6.0
 set stacky0 16.0
 set riserleft [expr {$stackx0 + 0.6}]
 set downx0 [expr {$stackx0 + 2.0}]
-set gapx [expr {$downx0 + 26.8}]
-set upx0 [expr {$gapx + 1.0}]
-set riserright [expr {$upx0 + 20.3}]
-set clampx [expr {$riserright + 2.9}]
-set stackx1 [expr {$clampx + 2.9}]
+set width 0
+foreach stage $stages {
+    lassign $stage down upw upl rows
+    set row [expr {($down + 1) * 4.29 + 1.86 + ([tcl::mathfunc::max {*}$rows] + 1) * ($upl + 0.29)}]
+    set width [expr {max($width, $row)}]
+}
+set riserright [expr {$downx0 + $width + 0.9}]
+set clampx [expr {$riserright + 1.5}]
+set stackx1 [expr {$clampx + 1.2}]
 set stacky1 [expr {$stacky0 + 0.8 + 5 * $pitch}]
 set busx0 [expr {$stackx1 + 6.5}]
 foreach net $bus { set busx($net) [expr {$busx0 + 0.7 * [lsearch $bus $net]}] }
@@ -105,6 +109,7 @@ foreach stage $stages {
     set drain [expr {$k == 5 ? "VCORE" : "S$k"}]
     set gate G$k
     set yb [expr {$stacky0 + 0.8 + ($k - 1) * $pitch}]
+    set gapx [expr {$downx0 + ($down + 1) * 4.29 + 1.06}]
 
     # down device, dummy finger on the left
     fet nfet_01v8 16 4 [expr {$down + 1}] $downx0 $yb
@@ -136,6 +141,7 @@ foreach stage $stages {
     foreach n $rows {
         set y0 [expr {$yb + $j * $step}]
         set ys [expr {$y0 + $upw / 2.0}]
+        set upx0 [expr {$riserright - 0.9 - ($n + 1) * $p}]
         fet nfet_01v8 $upw $upl [expr {$n + 1}] $upx0 $y0
         set last 0
         for {set i 0} {$i <= $n + 1} {incr i} {
@@ -156,7 +162,7 @@ foreach stage $stages {
                 hline metal2 $gapx $stackx1 $ys
                 lappend stacklines $drain $ys
             } else {
-                hline metal2 $gapx [expr {$clampx + 2.145}] $ys
+                hline metal2 $gapx [expr {$clampx + 0.395}] $ys
             }
         } else {
             hline metal2 $gapx $last $ys
@@ -166,15 +172,14 @@ foreach stage $stages {
     }
     vline metal1 $gapx [expr {$yb + $upw / 2.0 - 0.16}] [expr {$yb + 15.16}]
     via $gapx [expr {$yb + 15.0}]
-    vline metal1 $riserright [expr {$stapy - 0.16}] [expr {$yb + 16.435}]
+    vline metal1 $riserright [expr {$yb + 2.1}] [expr {$yb + 16.435}]
     via $riserright [expr {$yb + 16.275}]
 
     # clamp from the middle node onto the gate
-    fet nfet_01v8 0.5 4 1 [expr {$clampx - 2.145}] [expr {$stapy - 0.25}]
-    rect metal1 $riserright [expr {$stapy - 0.16}] [expr {$clampx - 2.03}] [expr {$stapy + 0.16}]
-    rect metal1 [expr {$clampx + 1.9}] [expr {$stapy - 0.25}] \
-        [expr {$clampx + 2.26}] [expr {$stapy + 0.64}]
-    via [expr {$clampx + 2.145}] $stapy
+    fet nfet_01v8 8 0.5 1 [expr {$clampx - 0.395}] [expr {$yb + 0.5}]
+    rect metal1 $riserright [expr {$yb + 4.34}] [expr {$clampx - 0.28}] [expr {$yb + 4.66}]
+    rect metal1 [expr {$clampx + 0.1}] [expr {$yb + 8.3}] [expr {$clampx + 0.51}] [expr {$yb + 8.89}]
+    via [expr {$clampx + 0.395}] $stapy
 
     # source riser to the stage below
     if {$k > 1} {
@@ -338,20 +343,20 @@ rect metal1 7.2 1.0 7.5 2.0
 via 7.35 1.0
 
 set menx [expr {$arrayx - 3.0}]
-fet nfet_g5v0d10v5 1 1 1 $menx 15.0
-via $menx 15.5
-hline metal2 $busx(VCORE) $menx 15.5
-lappend reach(VCORE) 15.5
-lappend tracks 15.5
-rect metal1 [expr {$menx + 1.175}] 1.0 [expr {$menx + 1.405}] 15.5
+set meny [expr {$switchbottom - 2.5}]
+fet nfet_g5v0d10v5 1 1 1 $menx $meny
+via $menx [expr {$meny + 0.5}]
+hline metal2 $busx(VCORE) $menx [expr {$meny + 0.5}]
+lappend reach(VCORE) [expr {$meny + 0.5}]
+rect metal1 [expr {$menx + 1.175}] 1.0 [expr {$menx + 1.405}] [expr {$meny + 0.5}]
 via [expr {$menx + 1.29}] 1.0
-rect metal1 [expr {$menx + 0.165}] 16.16 [expr {$menx + 1.125}] 16.39
-pin metal1 [expr {$menx + 0.645}] 16.275 ENA_B
-rect ptap [expr {$menx + 2.3}] 15.0 [expr {$menx + 2.9}] 16.0
-rect locali [expr {$menx + 2.3}] 15.0 [expr {$menx + 2.9}] 16.0
-rect ptapc [expr {$menx + 2.515}] 15.2 [expr {$menx + 2.685}] 15.8
-rect mcon [expr {$menx + 2.515}] 15.2 [expr {$menx + 2.685}] 15.8
-rect metal1 [expr {$menx + 1.175}] 15.1 [expr {$menx + 2.96}] 15.9
+rect metal1 [expr {$menx + 0.165}] [expr {$meny + 1.16}] [expr {$menx + 1.125}] [expr {$meny + 1.39}]
+pin metal1 [expr {$menx + 0.645}] [expr {$meny + 1.275}] ENA_B
+rect ptap [expr {$menx + 2.3}] $meny [expr {$menx + 2.9}] [expr {$meny + 1.0}]
+rect locali [expr {$menx + 2.3}] $meny [expr {$menx + 2.9}] [expr {$meny + 1.0}]
+rect ptapc [expr {$menx + 2.515}] [expr {$meny + 0.2}] [expr {$menx + 2.685}] [expr {$meny + 0.8}]
+rect mcon [expr {$menx + 2.515}] [expr {$meny + 0.2}] [expr {$menx + 2.685}] [expr {$meny + 0.8}]
+rect metal1 [expr {$menx + 1.175}] [expr {$meny + 0.1}] [expr {$menx + 2.96}] [expr {$meny + 0.9}]
 hline metal2 1.2 [expr {$menx + 1.29}] 1.0
 via 1.2 1.0
 
@@ -431,3 +436,4 @@ pin metal1 $pbx $pbtop PB
 pin metal1 $busx(VCORE) [expr {$capy - 38.8}] VCORE
 
 gds write build/gds/blora_core.gds
+quit -noprompt
