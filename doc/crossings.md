@@ -72,9 +72,22 @@ The run was `make crossings` in a clean clone of commit 249fc4c on 2026-12-24 at
 The figure names in the run's own table are those of the decks (for example `ib_spread_pct_lp0` and `t_ramp_us_lp1`). A start-up time of 0 means that VCORE was already within 1% of its final value when the 10 ms ramp ended. Every figure is inside its limit at every crossing, so no block was mended and nothing is listed as unmet.
 
 What the crossings show:
-- The passives corner moves the core, although the core holds no resistor. The kit divides the saturation current of pnp_05v5 by the p+ diffusion sheet-resistance factor of the res corner, so Q1's VEB follows res. At ss_rc_low the core bench's best level is the first, the end of the trim range, and the default code reaches 58.7 ppm/C against 36.4 ppm/C at ss_cold (`signoff sim benches/blocks.toml core_tc --corner ss_cold`). The core bench feeds a constant current, while the generator's own current rises with temperature, so the whole reference's trim bench decides the code. We did not run it at the crossings.
+- The passives corner moves the core, although the core holds no resistor. The kit divides the saturation current of pnp_05v5 by the p+ diffusion sheet-resistance factor of the res corner, so Q1's VEB follows res. At ss_rc_low the core bench's best level is the first, the end of the trim range, and the default code reaches 58.7 ppm/C against 36.4 ppm/C at ss_cold (`signoff sim benches/blocks.toml core_tc --corner ss_cold`). The core bench feeds a constant current, while the generator's own current rises with temperature, so the whole reference's trim bench decides the code. That bench is not part of `make crossings`, and a separate run of it is below.
 - Among the crossings the buffer's margin is smallest at ff_hot_lv, 50.6 degrees at full rate. The same bench gives 49.9 degrees at ff_hot (`signoff sim benches/blocks.toml buffer_loop --corner ff_hot`), so the crossing is not the worst case.
 - The generator is slowest to recover from EN at ss_rc_low in low power, 85 us.
+
+## Whole-reference trim at the crossings
+
+Because the passives corner moves the best code, we also ran the whole reference's trim bench at each crossing, in the same clean clone of commit 249fc4c (`signoff sim benches/blocks.toml trim --corner CORNER`, with the trim bench added to that configuration in the commit after it). Levels count the ones of TRIM, so the default is level 2.
+
+| figure | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| best level | none | 2 | 3 | 1 | 4 |
+| TC at the best level, full rate (ppm/C) | 80 max | 8.4 | 9.9 | 8.8 | 8.0 |
+| TC in low power at that level (ppm/C) | 120 max | 29.9 | 21.4 | 38.8 | 27.4 |
+| smallest up-device VDS/UT | 5 min | 7.79 | 7.06 | 7.77 | 7.07 |
+
+Every row is met. At ss_rc_low the best level is the second (TC 8.8 ppm/C) and the default code gives 23.4 ppm/C, so the trim range still brackets the best code at every crossing.
 
 ## Start-up clamps
 
