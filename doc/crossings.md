@@ -78,11 +78,11 @@ What the crossings show:
 
 ## Whole-reference trim at the crossings
 
-Because the passives corner moves the best code, we also ran the whole reference's trim bench at each crossing, in the same clean clone of commit 249fc4c (`signoff sim benches/blocks.toml trim --corner CORNER`, with the trim bench added to that configuration in the commit after it). Levels count the ones of TRIM, so the default is level 2.
+Because the passives corner moves the best code, we also ran the whole reference's trim bench at each crossing, in the same clean clone of commit 249fc4c (`signoff sim benches/blocks.toml trim --corner CORNER`, with the trim bench added to that configuration in the commit after it). Levels are counted from 1, one more than the number of ones on TRIM, so the default is the third. The bench itself prints best_level counted from 0, and core_tc prints best_n counted from 1.
 
 | figure | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| best level | none | 2 | 3 | 1 | 4 |
+| best level | none | 3 | 4 | 2 | 5 |
 | TC at the best level, full rate (ppm/C) | 80 max | 8.4 | 9.9 | 8.8 | 8.0 |
 | TC in low power at that level (ppm/C) | 120 max | 29.9 | 21.4 | 38.8 | 27.4 |
 | smallest up-device VDS/UT | 5 min | 7.79 | 7.06 | 7.77 | 7.07 |
