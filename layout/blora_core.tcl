@@ -19,7 +19,7 @@ set array {
 set feed {v VCORE 1 G1 2 G2 3 G3 4 G4 p F4 5 G5 q F5 a T0 b T1 c T2 d T3 e T4 f T5}
 
 # SCCT STAGES
-# down fingers, up finger W and L, up fingers in each sub-row
+# down fingers (W=16 L=4), up finger W and L, up fingers in each sub-row
 set stages {
     {10 2 0.5 {32 32 32 32}}
     {10 2 0.5 {32 32 32 32}}
@@ -40,10 +40,10 @@ set switches {
 set bus {G1 G2 S2 G3 T0 T1 T2 T3 T4 T5 G4 S4 F4 G5 F5 VCORE}
 
 # DRAWING HELPERS
-proc c {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
+proc microns {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
 proc rect {layer x0 y0 x1 y1} {
-    box [c [expr {min($x0, $x1)}]] [c [expr {min($y0, $y1)}]] \
-        [c [expr {max($x0, $x1)}]] [c [expr {max($y0, $y1)}]]
+    box [microns [expr {min($x0, $x1)}]] [microns [expr {min($y0, $y1)}]] \
+        [microns [expr {max($x0, $x1)}]] [microns [expr {max($y0, $y1)}]]
     paint $layer
 }
 proc hline {layer x0 x1 y} { rect $layer $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}] }
@@ -54,28 +54,46 @@ proc via {x y} {
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 proc pin {layer x y net} {
-    box [c $x] [c $y] [c $x] [c $y]
+    box [microns $x] [microns $y] [microns $x] [microns $y]
     label $net FreeSans 0.2um 0 0 0 c $layer
 }
 
-# Place a generated device by its first strip and the bottom of its diffusion.
+# Generated cells are made once for each parameter set and placed by their origin.
 set made {}
-proc fet {type w l nf x0 yb} {
+proc cell {type x y args} {
     global made
-    set key [list $type $w $l $nf]
+    set key [list $type {*}$args]
     if {![dict exists $made $key]} {
         box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$type scratch w $w l $l nf $nf \
-            guard 0 topc 1 botc 0
+        magic::gencell sky130::sky130_fd_pr__$type scratch {*}$args
         dict set made $key [instance list celldef scratch]
         select cell scratch
         delete
     }
-    set lift [expr {[string match pfet* $type] ? 0.18 : 0.155}]
-    set x [expr {$x0 + $nf * ($l + 0.29) / 2.0}]
-    set y [expr {$yb + $w / 2.0 + $lift}]
     box 0 0 0 0
-    getcell [dict get $made $key] child 0 0 parent [c $x] [c $y]
+    getcell [dict get $made $key] child 0 0 parent [microns $x] [microns $y]
+}
+
+# MOS by its first strip and the bottom of its diffusion, gate contacts on top
+proc fet {type w l nf x0 yb} {
+    set lift [expr {[string match pfet* $type] ? 0.18 : 0.155}]
+    cell $type [expr {$x0 + $nf * ($l + 0.29) / 2.0}] [expr {$yb + $w / 2.0 + $lift}] \
+        w $w l $l nf $nf guard 0 topc 1 botc 0
+}
+
+# tap ring with its contacts and local interconnect
+proc ring {layer x0 y0 x1 y1 w} {
+    rect $layer $x0 $y0 $x1 [expr {$y0 + $w}]
+    rect $layer $x0 [expr {$y1 - $w}] $x1 $y1
+    rect $layer $x0 $y0 [expr {$x0 + $w}] $y1
+    rect $layer [expr {$x1 - $w}] $y0 $x1 $y1
+}
+proc tapring {tap x0 y0 x1 y1 w cut} {
+    ring $tap $x0 $y0 $x1 $y1 $w
+    ring locali $x0 $y0 $x1 $y1 $w
+    set inset [expr {($w - $cut) / 2.0}]
+    ring ${tap}c [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+        [expr {$x1 - $inset}] [expr {$y1 - $inset}] $cut
 }
 
 snap internal
@@ -101,6 +119,8 @@ set busx0 [expr {$stackx1 + 6.5}]
 foreach net $bus { set busx($net) [expr {$busx0 + 0.7 * [lsearch $bus $net]}] }
 set busx1 [expr {$busx0 + 0.7 * [llength $bus]}]
 
+# Rows are 17.6 um apart. In a row the down source strap runs 1 um above the diffusion,
+# the down drain strap at 15 um and the gate line at 16.275 um, all on metal 2.
 set k 0
 foreach stage $stages {
     lassign $stage down upw upl rows
@@ -175,7 +195,7 @@ foreach stage $stages {
     vline metal1 $riserright [expr {$yb + 2.1}] [expr {$yb + 16.435}]
     via $riserright [expr {$yb + 16.275}]
 
-    # clamp from the middle node onto the gate
+    # clamp from the middle node onto the gate, W=8 L=0.5
     fet nfet_01v8 8 0.5 1 [expr {$clampx - 0.395}] [expr {$yb + 0.5}]
     rect metal1 $riserright [expr {$yb + 4.34}] [expr {$clampx - 0.28}] [expr {$yb + 4.66}]
     rect metal1 [expr {$clampx + 0.1}] [expr {$yb + 8.3}] [expr {$clampx + 0.51}] [expr {$yb + 8.89}]
@@ -198,28 +218,14 @@ foreach stage $stages {
 
 # STACK WELLS
 # p-well tie to S0 inside, n-well ring to VDD over the deep n-well edge
-proc ring {layer x0 y0 x1 y1 w} {
-    rect $layer $x0 $y0 $x1 [expr {$y0 + $w}]
-    rect $layer $x0 [expr {$y1 - $w}] $x1 $y1
-    rect $layer $x0 $y0 [expr {$x0 + $w}] $y1
-    rect $layer [expr {$x1 - $w}] $y0 $x1 $y1
-}
-ring ptap [expr {$stackx0 - 1.1}] [expr {$stacky0 - 1.1}] \
-    [expr {$stackx1 + 1.1}] [expr {$stacky1 + 1.1}] 0.6
-ring locali [expr {$stackx0 - 1.1}] [expr {$stacky0 - 1.1}] \
-    [expr {$stackx1 + 1.1}] [expr {$stacky1 + 1.1}] 0.6
-ring ptapc [expr {$stackx0 - 0.95}] [expr {$stacky0 - 0.95}] \
-    [expr {$stackx1 + 0.95}] [expr {$stacky1 + 0.95}] 0.3
+tapring ptap [expr {$stackx0 - 1.1}] [expr {$stacky0 - 1.1}] \
+    [expr {$stackx1 + 1.1}] [expr {$stacky1 + 1.1}] 0.6 0.3
 rect dnwell [expr {$stackx0 - 3.0}] [expr {$stacky0 - 3.0}] \
     [expr {$stackx1 + 3.0}] [expr {$stacky1 + 3.0}]
 ring nwell [expr {$stackx0 - 3.6}] [expr {$stacky0 - 3.6}] \
     [expr {$stackx1 + 3.6}] [expr {$stacky1 + 3.6}] 1.9
-ring ntap [expr {$stackx0 - 3.2}] [expr {$stacky0 - 3.2}] \
-    [expr {$stackx1 + 3.2}] [expr {$stacky1 + 3.2}] 1.1
-ring locali [expr {$stackx0 - 3.2}] [expr {$stacky0 - 3.2}] \
-    [expr {$stackx1 + 3.2}] [expr {$stacky1 + 3.2}] 1.1
-ring ntapc [expr {$stackx0 - 2.95}] [expr {$stacky0 - 2.95}] \
-    [expr {$stackx1 + 2.95}] [expr {$stacky1 + 2.95}] 0.6
+tapring ntap [expr {$stackx0 - 3.2}] [expr {$stacky0 - 3.2}] \
+    [expr {$stackx1 + 3.2}] [expr {$stacky1 + 3.2}] 1.1 0.5
 
 # MIRROR ARRAY
 set arrayx [expr {$busx1 + 6.5}]
@@ -310,7 +316,7 @@ foreach switch $switches {
 hline metal1 [lindex $lpx 0] [lindex $lpx end] [expr {$yb + 2.1}]
 pin metal1 [lindex $lpx 0] [expr {$yb + 2.1}] LP
 hline metal2 [lindex $lpbx 0] [lindex $lpbx end] [expr {$yb + 1.32}]
-pin metal2 [lindex $lpbx 0] [expr {$yb + 1.32}] LP_B
+pin metal2 [expr {([lindex $lpbx 0] + [lindex $lpbx end]) / 2.0}] [expr {$yb + 1.32}] LP_B
 set switchbottom [expr {$yb - 0.75 - 0.7 * ([llength $nets] - 1)}]
 
 # MIRROR WELL
@@ -319,28 +325,21 @@ set wellx1 [expr {$vddx + 0.8}]
 set welly0 [expr {$yb - 2.0}]
 set welly1 108.0
 rect nwell $wellx0 $welly0 $wellx1 $welly1
-ring mvntap [expr {$wellx0 + 0.5}] [expr {$welly0 + 0.5}] \
-    [expr {$wellx1 - 0.5}] [expr {$welly1 - 0.5}] 0.6
-ring locali [expr {$wellx0 + 0.5}] [expr {$welly0 + 0.5}] \
-    [expr {$wellx1 - 0.5}] [expr {$welly1 - 0.5}] 0.6
-ring mvntapc [expr {$wellx0 + 0.7}] [expr {$welly0 + 0.7}] \
-    [expr {$wellx1 - 0.7}] [expr {$welly1 - 0.7}] 0.2
+tapring mvntap [expr {$wellx0 + 0.5}] [expr {$welly0 + 0.5}] \
+    [expr {$wellx1 - 0.5}] [expr {$welly1 - 0.5}] 0.6 0.2
 rect mcon [expr {$vddx - 0.085}] [expr {$welly0 + 1.5}] [expr {$vddx + 0.085}] [expr {$welly1 - 1.5}]
 vline metal1 $vddx [expr {$welly0 + 1.0}] 110.16
 
 # Q1 AND DISABLE SWITCH
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 scratch
-set q1 [instance list celldef scratch]
-select cell scratch
-delete
-box 0 0 0 0
-getcell $q1 child 0 0 parent 4.0um 1.5um
-vline metal1 $riserleft 4.0 17.96
-rect locali 7.0 1.63 7.7 2.8
-rect mcon 7.265 1.75 7.435 1.92
-rect metal1 7.2 1.0 7.5 2.0
-via 7.35 1.0
+# Base ring joined to the collector ring on local interconnect, both to VSS
+set q1x 4.0
+set q1y 1.5
+cell pnp_05v5_W3p40L3p40 $q1x $q1y
+vline metal1 $riserleft [expr {$q1y + 2.5}] [expr {$stacky0 + 1.96}]
+rect locali [expr {$q1x + 3.0}] [expr {$q1y + 0.13}] [expr {$q1x + 3.7}] [expr {$q1y + 1.3}]
+rect mcon [expr {$q1x + 3.265}] [expr {$q1y + 0.25}] [expr {$q1x + 3.435}] [expr {$q1y + 0.42}]
+rect metal1 [expr {$q1x + 3.2}] 1.0 [expr {$q1x + 3.5}] [expr {$q1y + 0.5}]
+via [expr {$q1x + 3.35}] 1.0
 
 set menx [expr {$arrayx - 3.0}]
 set meny [expr {$switchbottom - 2.5}]
@@ -364,13 +363,7 @@ via 1.2 1.0
 # Nine 23.35 um units over the stack and the bus, joined on metal 4 along their edges.
 set capx 52.0
 set capy [expr {$switchbottom + 38.8}]
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 23.35 l 23.35 nx 3 ny 3
-set cap [instance list celldef scratch]
-select cell scratch
-delete
-box 0 0 0 0
-getcell $cap child 0 0 parent [c $capx] [c $capy]
+cell cap_mim_m3_1 $capx $capy w 23.35 l 23.35 nx 3 ny 3
 foreach {left right} {-38.62 -15.66 -12.21 10.75 14.2 37.16} {
     rect metal4 [expr {$capx + $left}] [expr {$capy - 38.4}] [expr {$capx + $right}] [expr {$capy - 37.4}]
 }
@@ -432,8 +425,8 @@ foreach net $bus {
 # PORTS
 pin metal1 $vddx 109.0 VDD
 pin metal2 20.0 1.0 VSS
-pin metal1 $pbx $pbtop PB
-pin metal1 $busx(VCORE) [expr {$capy - 38.8}] VCORE
+pin metal1 $pbx [expr {$pbtop - 1.0}] PB
+pin metal1 $busx(VCORE) [expr {$capy - 38.45}] VCORE
 
 gds write build/gds/blora_core.gds
 quit -noprompt
