@@ -6,7 +6,8 @@
 XQ1 VSS VSS S0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * SCCT STACK
-* Every finger is one square (down W=16 L=4, up W=4 L=1 or W=2 L=0.5), so r is a finger count.
+* Down fingers are W=16 L=4, four squares each. Up fingers are W=2 L=0.5 (four squares) or
+* W=4 L=1 (four squares), so r is a finger ratio times a current ratio.
 * The down device is made long on purpose: its lower threshold (halo) cancels the drain-induced
 * shift of the up device, which otherwise adds about 33 mV of non-PTAT voltage a stage.
 * Stages 1 and 2 use L=0.5 up devices, which overshoot that cancellation a little. The mix
