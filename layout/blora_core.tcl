@@ -1,16 +1,17 @@
 # MIRROR UNITS
-# One line a row of the array, one letter a W=2 L=4 unit, point-symmetric about the
-# centre unit. The dummy ring is added around it.
+# One line a row of the array, one letter a W=2 L=4 unit. Every feed sits in pairs about
+# the centre unit (G3), except that the odd feeds F5 and VCORE share the pair beside it.
+# The dummy ring is added around the array.
 set array {
     v1v
     q2q
     v4v
     aqp
-    5vq
-    1c2
+    5vc
+    1q2
     e3f
-    2d1
-    vv5
+    2v1
+    dv5
     pqb
     v4v
     q2q
