@@ -361,8 +361,8 @@ hline metal2 1.2 [expr {$menx + 1.29}] 1.0
 via 1.2 1.0
 
 # VCORE CAPACITOR
-# Nine 23.35 um units over the stack and the bus, joined on metal 4 along their edges.
-set capx 52.0
+# Nine 23.35 um units centred on the core, joined on metal 4 along their edges
+set capx [expr {$vddx / 2.0}]
 set capy [expr {$switchbottom + 38.8}]
 cell cap_mim_m3_1 $capx $capy w 23.35 l 23.35 nx 3 ny 3
 foreach {left right} {-38.62 -15.66 -12.21 10.75 14.2 37.16} {

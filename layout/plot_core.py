@@ -14,7 +14,7 @@ shown = {
     (66, 20): 0xd32f2f,  # poly
     (68, 20): 0x1565c0,  # metal 1
     (69, 20): 0xef6c00,  # metal 2
-    (89, 44): 0x8e24aa,  # MIM top plate
+    (89, 44): 0x6a1b9a,  # MIM top plate, outline only, drawn last
 }
 
 view = lay.LayoutView()
@@ -25,10 +25,13 @@ for (layer, datatype), colour in shown.items():
     props.source = f"{layer}/{datatype}@1"
     props.fill_color = colour
     props.frame_color = colour
-    props.dither_pattern = 0 if (layer, datatype) in ((64, 20), (64, 18)) else 5
     if (layer, datatype) == (89, 44):
         props.dither_pattern = 1
-        props.transparent = True
+        props.width = 3
+    elif layer == 64:
+        props.dither_pattern = 0
+    else:
+        props.dither_pattern = 5
     view.insert_layer(view.end_layers(), props)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
