@@ -97,6 +97,26 @@ proc tapring {tap x0 y0 x1 y1 w cut} {
         [expr {$x1 - $inset}] [expr {$y1 - $inset}] $cut
 }
 
+# metal 4 down to metal 1
+proc viastack {x y} {
+    foreach {layer half} {metal4 0.3 via3 0.2 metal3 0.3 via2 0.2 metal2 0.3} {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    via $x $y
+}
+
+# strip dropped on metal 1 to its channel track, the track run on metal 2 to the bus
+proc drop {x yb y net} {
+    global busx reach tracks
+    rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yb + 0.1}]
+    via $x $y
+    if {[info exists busx($net)]} {
+        hline metal2 $busx($net) $x $y
+        lappend reach($net) $y
+        lappend tracks $y
+    }
+}
+
 snap internal
 load blora_core
 
@@ -254,14 +274,7 @@ foreach line $rows {
             lappend strips [expr {$x + 2.145}] [dict get $feed $letter]
         }
         foreach {sx net} $strips {
-            set ty [expr {$yb - 0.75 - 0.7 * [lsearch $nets $net]}]
-            rect metal1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$yb + 0.1}]
-            via $sx $ty
-            if {$net ne "VDD"} {
-                hline metal2 $busx($net) $sx $ty
-                lappend reach($net) $ty
-                lappend tracks $ty
-            }
+            drop $sx $yb [expr {$yb - 0.75 - 0.7 * [lsearch $nets $net]}] $net
         }
         incr j
     }
@@ -293,12 +306,7 @@ foreach switch $switches {
     set x0 [expr {$arrayx - 1.79 + 3.0 * $i}]
     fet pfet_g5v0d10v5 1 0.5 2 $x0 $yb
     foreach net [list $left $shared $right] sx [list $x0 [expr {$x0 + 0.79}] [expr {$x0 + 1.58}]] {
-        set ty [expr {$yb - 0.75 - 0.7 * [lsearch $nets $net]}]
-        rect metal1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$yb + 0.1}]
-        via $sx $ty
-        hline metal2 $busx($net) $sx $ty
-        lappend reach($net) $ty
-        lappend tracks $ty
+        drop $sx $yb [expr {$yb - 0.75 - 0.7 * [lsearch $nets $net]}] $net
     }
     foreach gate [list $leftgate $rightgate] gx [list [expr {$x0 + 0.395}] [expr {$x0 + 1.185}]] {
         rect metal1 [expr {$gx - 0.23}] [expr {$yb + 1.205}] [expr {$gx + 0.23}] [expr {$yb + 1.435}]
@@ -342,6 +350,7 @@ rect mcon [expr {$q1x + 3.265}] [expr {$q1y + 0.25}] [expr {$q1x + 3.435}] [expr
 rect metal1 [expr {$q1x + 3.2}] 1.0 [expr {$q1x + 3.5}] [expr {$q1y + 0.5}]
 via [expr {$q1x + 3.35}] 1.0
 
+# disable switch, its body tapped beside it
 set menx [expr {$arrayx - 3.0}]
 set meny [expr {$switchbottom - 2.5}]
 fet nfet_g5v0d10v5 1 1 1 $menx $meny
@@ -365,6 +374,7 @@ via 1.2 1.0
 set capx [expr {$vddx / 2.0}]
 set capy [expr {$switchbottom + 38.8}]
 cell cap_mim_m3_1 $capx $capy w 23.35 l 23.35 nx 3 ny 3
+# top plates to VCORE along the lower edge, bottom plates to VSS along the upper edge
 foreach {left right} {-38.62 -15.66 -12.21 10.75 14.2 37.16} {
     rect metal4 [expr {$capx + $left}] [expr {$capy - 38.4}] [expr {$capx + $right}] [expr {$capy - 37.4}]
 }
@@ -373,26 +383,20 @@ foreach {left right} {-14.325 -13.805 12.085 12.605 38.495 39.015} {
 }
 rect metal4 [expr {$capx - 38.62}] [expr {$capy - 39.2}] [expr {$busx(VCORE) + 0.3}] [expr {$capy - 38.4}]
 rect metal4 0.8 [expr {$capy + 38.4}] [expr {$capx + 39.015}] [expr {$capy + 39.2}]
-proc stack {x y} {
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    via $x $y
-}
-stack $busx(VCORE) [expr {$capy - 38.8}]
+viastack $busx(VCORE) [expr {$capy - 38.8}]
 lappend reach(VCORE) [expr {$capy - 38.8}]
-stack 1.2 [expr {$capy + 38.8}]
+viastack 1.2 [expr {$capy + 38.8}]
 vline metal1 1.2 0.84 [expr {$capy + 38.96}]
 
 # SUPPLY AND BUS
+# stack n-well ring to the VDD line along the top, p-well tie ring to S0
 rect mcon [expr {$stackx0 + 10.0}] [expr {$stacky1 + 2.1}] [expr {$stackx0 + 10.17}] [expr {$stacky1 + 3.2}]
 vline metal1 [expr {$stackx0 + 10.085}] [expr {$stacky1 + 2.0}] 110.16
 via [expr {$stackx0 + 10.085}] 110.0
 hline metal2 [expr {$stackx0 + 10.085}] $vddx 110.0
 via $vddx 110.0
 rect mcon [expr {$riserleft - 0.085}] [expr {$stacky0 - 1.0}] [expr {$riserleft + 0.085}] [expr {$stacky0 - 0.6}]
+
 # Stack lines step onto a free height on a metal 1 jog where an array track is in the way.
 set jogx [expr {$stackx1 + 0.8}]
 foreach {net y} $stacklines {
@@ -416,6 +420,8 @@ foreach {net y} $stacklines {
     }
     lappend reach($net) $free
 }
+
+# bus columns
 foreach net $bus {
     set low [tcl::mathfunc::min {*}$reach($net)]
     set high [tcl::mathfunc::max {*}$reach($net)]
