@@ -27,6 +27,7 @@ let vref_full = 0
 let running_full = 0
 let vref_low = 0
 let running_low = 0
+let mode_step_mv = 0
 
 * RUNNING STATES AT THE SAME CORNER
 op
@@ -37,6 +38,11 @@ op
 let vref_low = v(vref)
 let running_low = (-i(VSUP) >= v(iq_floor_low)) & (v(xdut.vcore) >= 1)
 alter VMODEW dc = 0
+
+if running_full & running_low
+  let mode_step_mv = abs(vref_low - vref_full) * 1000
+  echo "mode_step_mv = $&mode_step_mv"
+end
 
 tran 0.5u 2700u 0 1u
 meas tran vref_off avg v(vref) from=490u to=500u

@@ -12,33 +12,38 @@ XQ1 VSS VSS S0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * shift of the up device, which otherwise adds about 33 mV of non-PTAT voltage a stage.
 * Stages 1 and 2 use L=0.5 up devices, which overshoot that cancellation a little. The mix
 * takes out the convex part of the stack voltage and brings VCORE down by about 40 mV.
-* Down sizes keep IC below 0.5 at 125 C, up sizes set ln(1 + r) near 4.3 a stage.
+* Down devices are twice the first cut's width. At IC near 0.2 they lose less of their
+* moderate-inversion excess when low power quarters the current, so the mode step shrinks.
+* Up sizes set ln(1 + r) near 4.3 a stage.
 * stage 1, 9.75 I_U down, r = 125
-XMD1 S1 G1 S0 S0 sky130_fd_pr__nfet_01v8 w=80 l=4 nf=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMU1 G1 G1 S1 S0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=64 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XMD1 S1 G1 S0 S0 sky130_fd_pr__nfet_01v8 w=160 l=4 nf=10 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMU1 G1 G1 S1 S0 sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=128 ad=74.24 as=74.24 pd=512.58 ps=512.58
 * stage 2, 8.75 I_U down, r = 112
-XMD2 S2 G2 S1 S0 sky130_fd_pr__nfet_01v8 w=80 l=4 nf=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMU2 G2 G2 S2 S0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=64 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XMD2 S2 G2 S1 S0 sky130_fd_pr__nfet_01v8 w=160 l=4 nf=10 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMU2 G2 G2 S2 S0 sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=128 ad=74.24 as=74.24 pd=512.58 ps=512.58
 * stage 3, 6 + N/4 I_U down, r = 74 at N = 3
-XMD3 S3 G3 S2 S0 sky130_fd_pr__nfet_01v8 w=64 l=4 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMU3 G3 G3 S3 S0 sky130_fd_pr__nfet_01v8 w=132 l=1 nf=33 ad=38.28 as=38.28 pd=264.58 ps=264.58
+XMD3 S3 G3 S2 S0 sky130_fd_pr__nfet_01v8 w=128 l=4 nf=8 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XMU3 G3 G3 S3 S0 sky130_fd_pr__nfet_01v8 w=264 l=1 nf=66 ad=76.56 as=76.56 pd=528.58 ps=528.58
 * stage 4, 6 I_U down, r = 82
-XMD4 S4 G4 S3 S0 sky130_fd_pr__nfet_01v8 w=48 l=4 nf=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMU4 G4 G4 S4 S0 sky130_fd_pr__nfet_01v8 w=164 l=1 nf=41 ad=47.56 as=47.56 pd=328.58 ps=328.58
-* stage 5, 5 I_U down, r = 68
-XMD5 VCORE G5 S4 S0 sky130_fd_pr__nfet_01v8 w=48 l=4 nf=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMU5 G5 G5 VCORE S0 sky130_fd_pr__nfet_01v8 w=164 l=1 nf=41 ad=47.56 as=47.56 pd=328.58 ps=328.58
+XMD4 S4 G4 S3 S0 sky130_fd_pr__nfet_01v8 w=96 l=4 nf=6 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMU4 G4 G4 S4 S0 sky130_fd_pr__nfet_01v8 w=328 l=1 nf=82 ad=95.12 as=95.12 pd=656.58 ps=656.58
+* Stage 5, 5 I_U down, r = 68. Its up device is short as well: low power cuts its current
+* sixteenfold, and at L=0.5 the level it loses there is about 3 mV less than at L=1.
+XMD5 VCORE G5 S4 S0 sky130_fd_pr__nfet_01v8 w=96 l=4 nf=6 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMU5 G5 G5 VCORE S0 sky130_fd_pr__nfet_01v8 w=368 l=0.5 nf=184 ad=106.72 as=106.72 pd=736.58 ps=736.58
 
 * START-UP CLAMPS
 * VCORE and the middle nodes fed from the mirror charge far faster than the large gates of the
 * stages below them, so on a 10 us supply ramp the stack ran up to VDD and put 4.8 V across a
 * stage. Each clamp is a diode from a middle node onto its own stage's gate, which passes the
 * excess current down the stack. Running, it is reverse biased by one VGS.
-XCL5 VCORE VCORE G5 S0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCL4 S4 S4 G4 S0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCL3 S3 S3 G3 S0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCL2 S2 S2 G2 S0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCL1 S1 S1 G1 S0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Short and wide: behind the doubled stack gates, W=0.5 L=4 clamps let S2 reach 1.93 V above
+* S0 at ss, -40 C and 5.5 V; these hold it to 1.72 V.
+XCL5 VCORE VCORE G5 S0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCL4 S4 S4 G4 S0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCL3 S3 S3 G3 S0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCL2 S2 S2 G2 S0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCL1 S1 S1 G1 S0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VCORE FILTER
 * About 10 pF, four times the gate load of G5, so that on a supply ramp VCORE and G5 rise
@@ -46,7 +51,7 @@ XCL1 S1 S1 G1 S0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=
 XCF VCORE VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ISOLATED P-WELL
-* p-well about 70 um x 55 um around 217 fingers, deep n-well 80 um x 65 um
+* p-well about 90 um x 80 um around 628 fingers, deep n-well about 100 um x 90 um
 * The p-well to deep n-well junction is left out: the kit's pw2dn model carries a series
 * resistance that ngspice turns into a near short on S0. Its leakage at 125 C is a few nA
 * into S0, under 0.2% of the Q1 current.
@@ -90,9 +95,10 @@ XST5 G3 TBB5 T5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps
 XSD5 S2 TB5 T5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * MIRROR, STAGES 4 AND 5 WITH LP STEERING
-* Low power steers two of four units into S4 (r4 x2) and three of four into VCORE (r5 x4).
-* The extra ln 2 over the nominal ln 4 makes up for the moderate-inversion PTAT share
-* that the stack loses when every current drops by four.
+* Low power steers two of four units into S4 (r4 x2) and seven of nine into VCORE (r5 x4.5).
+* The PTAT beyond the nominal ln 4 makes up for the moderate-inversion share that the stack
+* loses when every current drops by four. Nine units on stage 5 give the half step (x4.5
+* rather than x4) that centres the mode step over the corners.
 * unit W=2 L=4, switches W=1 L=0.5
 XMP4a G4 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMP4b G4 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
@@ -101,14 +107,19 @@ XMF4b F4 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XSG4 G4 LP F4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XSS4 S4 LP_B F4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMP5a G5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XMP5b G5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMF5a F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMF5b F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMF5c F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XMF5d F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XMF5e F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XMF5f F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XMF5g F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XSG5 G5 LP F5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XSS5 VCORE LP_B F5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * MIRROR, VCORE INJECTION
-* sixteen units, 4 I_U
+* eleven units, 2.75 I_U
 XMV00 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMV01 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMV02 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
@@ -120,11 +131,6 @@ XMV07 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMV08 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMV09 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMV10 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XMV11 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XMV12 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XMV13 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XMV14 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XMV15 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
 * DISABLE
 * Holds VCORE at VSS while PB is at VDD so the buffer input is defined.
