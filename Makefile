@@ -11,7 +11,7 @@ temp_at = $(if $(TEMP),--at temp=$(TEMP))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: tb trimscan mc test unit signoff core layout layout-png model crossings clean
+.PHONY: tb trimscan mc test unit signoff core layout layout-png views open-top model crossings clean
 
 # VREF, VCORE and supply current after start-up at one corner
 tb:
@@ -44,6 +44,14 @@ layout:
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/blora_core.tcl < /dev/null
 	test -s build/gds/blora_core.gds
+
+# views that signoff compares with their committed copies
+views: layout
+	mkdir -p build/views
+	tclsh scripts/open_top.tcl build/views/open_top.inc
+
+open-top:
+	tclsh scripts/open_top.tcl benches/include/open_top.inc
 
 layout-png:
 	$(PYTHON_EXE) layout/plot_core.py build/gds/blora_core.gds doc/blora_core_layout.png

@@ -24,6 +24,16 @@ foreach suite [lsort [glob -nocomplain tests/test_*.tcl]] {
     incr failed $fail
 }
 
+# BUILT VIEWS
+# The core's GDS and the loop benches' open top level come from their scripts before any signoff run.
+puts "== make views"
+if {[catch {exec make views >@stdout 2>@1} message]} {
+    puts "make views: $message"
+    incr failed
+} else {
+    incr passed
+}
+
 # SIGNOFF
 set configs [lsort [glob -nocomplain signoff/*.toml]]
 set configs [lmap config $configs {expr {[string match *.limits.toml $config] ? [continue] : $config}}]
