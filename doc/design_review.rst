@@ -92,3 +92,20 @@ The table keeps each finding, the change made to the plan and what covers it now
        not end inside the band. tb voids a run whose VREF ends more than 0.5% from that point.
      - Rows settle, startup, en_recovery, mode_recovery and dip_recovery, and the settling
        measurement's own tests (a stuck signal must give no figure).
+   * - 12
+     - At the default code VREF in low power sat 13.0, 10.3 and 9.0 mV below full rate at
+       ss_cold, tt and ff_hot, where the low-power steering is meant to restore the level as
+       well as the slope. The step is largely non-PTAT, so more steering alone meets a 5 mV bar
+       at all three corner temperatures only in a window of 0.25 mV.
+     - major
+     - SCCT devices twice as wide, a short stage-5 up device, and stage 5 fed by nine units
+       with seven steered (r5 times 4.5), taken from the VCORE injection. Attempts are in the
+       design note on the mode step.
+     - Project row mode_level_step (events bench, at most 5 mV at every corner) and row tc_low.
+   * - 13
+     - The loop and bias-line benches copied the top level's wiring by hand, so a change to
+       cells/blora.spice could leave the stability figures on a stale circuit.
+     - minor
+     - benches/include/open_top.inc is written by scripts/open_top.tcl from the top level, and
+       signoff compares the committed copy with one built in CI.
+     - The rebuilt entry of the models configuration.
