@@ -10,13 +10,10 @@ XCORE vdd 0 pb ena_b lp lp_b tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tb
 XBUF vdd 0 pb bena bena_b vcore vref_fb vref blora_buffer
 CWPB pb 0 50f
 CWNG ng 0 20f
-CWVCORE vcore 0 20f
 CWDA da 0 5f
 CWDB db 0 5f
 CWENA ena 0 30f
 CWENAB ena_b 0 30f
-CWLP lp 0 20f
-CWLPB lp_b 0 20f
 
 * LOOP PROBES
 VBIASPROBE pb pb_ota DC 0 AC 0
