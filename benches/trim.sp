@@ -16,6 +16,10 @@ VENW enw 0 1
 VMODEW modew 0 0
 VLOWALL low_all 0 {low_all}
 .option num_threads=1
+* KLU and 15 C steps: with the extracted core most sweep points need gmin stepping, and 34
+* points a sweep made the mismatch run far too long. At tt the coarser grid gave the same
+* box TC to 0.01 ppm/C.
+.option klu
 
 .control
 set num_threads=1
@@ -36,7 +40,7 @@ while level < 7
 
   * FULL RATE
   alter VMODEW dc = 0
-  dc temp -40 125 5
+  dc temp -40 125 15
   meas dc v27 find v(vref) at=27
   meas dc vcold find v(vref) at=-40
   meas dc vhot find v(vref) at=125
@@ -47,7 +51,7 @@ while level < 7
     let running = 0
     echo "level $&level full: not running, supply current down to $&iq_min A, VCORE down to $&vcore_min V"
   end
-  let ut = 8.617333e-5 * (-40 + 5 * vector(length(v(vref))) + 273.15)
+  let ut = 8.617333e-5 * (-40 + 15 * vector(length(v(vref))) + 273.15)
   let updev = vector(5)
   let updev[0] = vecmin((v(xdut.xcore.g1) - v(xdut.xcore.s1)) / ut)
   let updev[1] = vecmin((v(xdut.xcore.g2) - v(xdut.xcore.s2)) / ut)
@@ -85,7 +89,7 @@ while level < 7
     alterparam level = $&level
     reset
     alter VMODEW dc = 1
-    dc temp -40 125 5
+    dc temp -40 125 15
     meas dc v27 find v(vref) at=27
     let tc_low[level] = (vecmax(v(vref)) - vecmin(v(vref))) / v27 / 165 * 1e6
     let iq_min = vecmin(-i(VSUP))
@@ -94,7 +98,7 @@ while level < 7
       let running = 0
       echo "level $&level low: not running, supply current down to $&iq_min A, VCORE down to $&vcore_min V"
     end
-    let ut = 8.617333e-5 * (-40 + 5 * vector(length(v(vref))) + 273.15)
+    let ut = 8.617333e-5 * (-40 + 15 * vector(length(v(vref))) + 273.15)
     let updev = vector(5)
     let updev[0] = vecmin((v(xdut.xcore.g1) - v(xdut.xcore.s1)) / ut)
     let updev[1] = vecmin((v(xdut.xcore.g2) - v(xdut.xcore.s2)) / ut)
