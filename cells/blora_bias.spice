@@ -175,9 +175,14 @@ XNG NG NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
 * SUPPLY TRACKING
 * Couple PB to VDD so it follows supply steps. The OTA pulls PB up with only its
-* tail current, and a lagging PB drives every unit to microamperes.
-* 3.2 pF, above the PB load to VSS
-XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* tail current, and a lagging PB drives every unit to microamperes. The same
+* capacitance is the loop's dominant pole. At 3.2 pF the phase margin fell to 24
+* degrees in low power at ff, 125 C, after the pair and lifters grew.
+* four 3.2 pF plates, 12.8 pF
+XCPB1 PB VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCPB2 PB VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCPB3 PB VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCPB4 PB VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * DISABLE
 * PB pull-up, small switch
