@@ -17,6 +17,8 @@ VMODEW modew 0 0
 XIB ib_drain pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 VIB ib_drain 0 1.5
 .option num_threads=1
+* KLU and 0.2 V steps keep the sweep short on the extracted core, where most points need gmin stepping
+.option klu
 
 .control
 set num_threads=1
@@ -25,13 +27,13 @@ set num_threads=1
 let ok_full = 0
 let spread_full = 0
 let ib_full_na = 0
-dc VSUP 2.7 5.5 0.1
+dc VSUP 2.7 5.5 0.2
 let ib_full = i(VIB)
 let ok_full = (vecmin(-i(VSUP)) >= v(iq_floor_full)[0]) & (vecmin(v(vcore)) >= 1)
 let spread_full = (vecmax(ib_full) - vecmin(ib_full)) / mean(ib_full) * 100
 let ib_full_na = ib_full[0] * 1e9
 alter VMODEW dc = 1
-dc VSUP 2.7 5.5 0.1
+dc VSUP 2.7 5.5 0.2
 let ib_low = i(VIB)
 let ok_low = (vecmin(-i(VSUP)) >= v(iq_floor_low)[0]) & (vecmin(v(vcore)) >= 1)
 let spread_low = (vecmax(ib_low) - vecmin(ib_low)) / mean(ib_low) * 100

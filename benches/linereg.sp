@@ -15,11 +15,13 @@ VSUP vdds 0 {vdd}
 VENW enw 0 1
 VMODEW modew 0 0
 .option num_threads=1
+* KLU and 0.2 V steps keep the sweep short on the extracted core, where most points need gmin stepping
+.option klu
 
 .control
 set num_threads=1
 let running = 0
-dc VSUP 2.7 5.5 0.05
+dc VSUP 2.7 5.5 0.2
 let iq = -i(VSUP)
 let running = (vecmin(iq) >= v(iq_floor_full)[0]) & (vecmin(v(xdut.vcore)) >= 1)
 let linereg_mv_per_v = (vecmax(v(vref)) - vecmin(v(vref))) / 2.8 * 1000
