@@ -66,7 +66,7 @@ CROSSING_RUNS := build/crossings/runs
 
 # Two runs at a time, one core each. A run's exit status goes beside its log, so that the
 # table shows a failed run as FAIL.
-crossings:
+crossings: layout
 	rm -rf $(CROSSING_RUNS)
 	mkdir -p $(CROSSING_RUNS)
 	git log -1 --format='commit %H (%cd)' > $(CROSSING_RUNS)/commit
