@@ -30,7 +30,7 @@ XMU4 G4 G4 S4 S0 sky130_fd_pr__nfet_01v8 w=328 l=1 nf=82 ad=95.12 as=95.12 pd=65
 * Stage 5, 5 I_U down, r = 68. Its up device is short as well: low power cuts its current
 * sixteenfold, and at L=0.5 the level it loses there is about 3 mV less than at L=1.
 XMD5 VCORE G5 S4 S0 sky130_fd_pr__nfet_01v8 w=96 l=4 nf=6 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XMU5 G5 G5 VCORE S0 sky130_fd_pr__nfet_01v8 w=368 l=0.5 nf=184 ad=106.72 as=106.72 pd=736.58 ps=736.58
+XMU5 G5 G5 VCORE S0 sky130_fd_pr__nfet_01v8 w=328 l=0.5 nf=164 ad=95.12 as=95.12 pd=656.58 ps=656.58
 
 * START-UP CLAMPS
 * VCORE and the middle nodes fed from the mirror charge far faster than the large gates of the
@@ -95,10 +95,10 @@ XST5 G3 TBB5 T5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps
 XSD5 S2 TB5 T5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * MIRROR, STAGES 4 AND 5 WITH LP STEERING
-* Low power steers two of four units into S4 (r4 x2) and seven of nine into VCORE (r5 x4.5).
+* Low power steers two of four units into S4 (r4 x2) and six of eight into VCORE (r5 x4).
 * The PTAT beyond the nominal ln 4 makes up for the moderate-inversion share that the stack
-* loses when every current drops by four. Nine units on stage 5 give the half step (x4.5
-* rather than x4) that centres the mode step over the corners.
+* loses when every current drops by four. Stage 5 has eight units rather than four, so that
+* its feed and the VCORE injection split into even, common-centroid groups.
 * unit W=2 L=4, switches W=1 L=0.5
 XMP4a G4 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMP4b G4 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
@@ -114,12 +114,11 @@ XMF5c F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMF5d F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMF5e F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMF5f F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XMF5g F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XSG5 G5 LP F5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XSS5 VCORE LP_B F5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * MIRROR, VCORE INJECTION
-* eleven units, 2.75 I_U
+* twelve units, 3 I_U
 XMV00 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMV01 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMV02 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
@@ -131,6 +130,7 @@ XMV07 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMV08 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMV09 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMV10 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XMV11 VCORE PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
 * DISABLE
 * Holds VCORE at VSS while PB is at VDD so the buffer input is defined.

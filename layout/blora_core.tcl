@@ -1,6 +1,6 @@
 # MIRROR UNITS
 # One line a row of the array, one letter a W=2 L=4 unit. Every feed sits in pairs about
-# the centre unit (G3), except that the odd feeds F5 and VCORE share the pair beside it.
+# the centre unit (G3). The six single trim units pair up with each other.
 # The dummy ring is added around the array.
 set array {
     v1v
@@ -8,7 +8,7 @@ set array {
     v4v
     aqp
     5vc
-    1q2
+    1v2
     e3f
     2v1
     dv5
@@ -26,7 +26,7 @@ set stages {
     {10 2 0.5 {32 32 32 32}}
     {8  4 1   {22 22 22}}
     {6  4 1   {28 27 27}}
-    {6  2 0.5 {46 46 46 46}}
+    {6  2 0.5 {41 41 41 41}}
 }
 
 # SWITCHES
