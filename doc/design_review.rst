@@ -98,9 +98,9 @@ The table keeps each finding, the change made to the plan and what covers it now
        well as the slope. The step is largely non-PTAT, so more steering alone meets a 5 mV bar
        at all three corner temperatures only in a window of 0.25 mV.
      - major
-     - SCCT devices twice as wide, a short stage-5 up device, and stage 5 fed by nine units
-       with seven steered (r5 times 4.5), taken from the VCORE injection. Attempts are in the
-       design note on the mode step.
+     - SCCT devices twice as wide and a short stage-5 up device. Stage 5 is fed by eight units
+       with six steered, taken from the VCORE injection. Attempts are in the design note on
+       the mode step.
      - Project row mode_level_step (events bench, at most 5 mV at every corner) and row tc_low.
    * - 13
      - The loop and bias-line benches copied the top level's wiring by hand, so a change to

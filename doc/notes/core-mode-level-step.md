@@ -15,7 +15,7 @@ A PTAT knob (more steering) moves the step by a·T/300 and so cannot flatten it 
 
 ## Attempts
 
-All figures from a scratch copy of the cells and `signoff sim` of one DC bench at the three corners (step at ss_cold, tt, ff_hot, in mV).
+All figures from scratch copies of the cells and `signoff sim` of one DC bench at the three corners (step at ss_cold, tt, ff_hot, in mV, low power less full rate). Rows up to 3 use the schematic core and the first cut generator.
 
 | attempt | change | step | VREF at tt |
 |---|---|---|---|
@@ -26,8 +26,11 @@ All figures from a scratch copy of the cells and `signoff sim` of one DC bench a
 | 2a | as 1, up devices of stages 3 to 5 at L = 0.5 | -3.1, +1.0, +3.7 | 1.162 (under 1.20) |
 | 3a | as 1, stage 5 up device at L = 0.5 | -6.6, -3.2, -0.9 | 1.230 |
 | 3 | as 3a, stage 5 fed by nine units with seven steered (r5 x4.5) | -3.7, +0.4, +3.3 | 1.230 |
+| 3, extracted | the same, core from its layout | -3.6, +0.5, +5.0 | 1.230 |
+| 3, new generator | the same, with the reworked generator | +3.1, +2.9, +4.8 | 1.230 |
+| 3b, built | stage 5 fed by eight units with six steered (r5 x4), extracted core, new generator | +0.3, -0.6, -0.1 | 1.230 |
 
-Attempt 3 is built. The wider down devices run at about half the inversion level, so they lose less of their moderate-inversion excess in low power. The short stage-5 up device takes back about 3 mV of non-PTAT step. The half step of steering (x4.5 rather than x4) centres what is left, and the nine stage-5 units come out of the VCORE injection (sixteen units down to eleven), so every down current and Q1's current stay as they were.
+Attempt 3b is built. The wider down devices run at about half the inversion level, so they lose less of their moderate-inversion excess in low power. The short stage-5 up device takes back about 3 mV of non-PTAT step. The reworked generator's low-power current is 26.8 nA against 25.5 nA before, a ratio of 3.74 rather than 3.94, which lifts Q1's VEB in low power by about 1.4 mV and flattens the step over temperature. The half step of steering (x4.5) was then too much and went back to x4. The eight stage-5 units come out of the VCORE injection (sixteen units down to twelve), so every down current and Q1's current stay as they were, and both groups split evenly about the mirror array's centre.
 
 ## Side effects and their fixes
 
