@@ -24,7 +24,7 @@ RT5 trim5_drv trim5 1k
 CLOAD vref 0 100p
 
 * RUNNING-STATE FLOORS
-* half of the typical supply current at tt and 3.3 V in each mode (23.9 and 6.06 uA)
+* half of the typical supply current at tt and 3.3 V in each mode (26.33 and 7.67 uA)
 * a point below its floor is not the running state
-VIQFULL iq_floor_full 0 11.95e-6
-VIQLOW iq_floor_low 0 3.03e-6
+VIQFULL iq_floor_full 0 13.16e-6
+VIQLOW iq_floor_low 0 3.84e-6
