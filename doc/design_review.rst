@@ -109,3 +109,22 @@ The table keeps each finding, the change made to the plan and what covers it now
      - benches/include/open_top.inc is written by scripts/open_top.tcl from the top level, and
        signoff compares the committed copy with one built in CI.
      - The rebuilt entry of the models configuration.
+   * - 14
+     - With the first cut's generator, I_B spread with sigma/mean of 23% at full rate and 27% in
+       low power over 30 mismatch samples at tt, and three of the 30 trim samples left the
+       running state, so tc_full_mismatch was met at exactly 0.90. The degeneration voltage
+       (about 43 mV) was small against the offsets of the feeds, lifters, pair and OTA.
+     - major
+     - Pair and lifters near weak inversion with twelve times the W/L on the degenerated side,
+       unequal branch feeds (16 and 24 units), a degeneration voltage of about 133 mV, a
+       larger OTA, and a gate-diode feed switched up in low power. Attempts are in the design
+       note on the generator's spread.
+     - Project rows bias_mismatch_full and bias_mismatch_low (biasline bench, 30 samples,
+       sigma/mean at most 0.10) and row tc_full_mismatch.
+   * - 15
+     - .noise at tt gave 130 uVrms from 10 Hz to 100 kHz, 71% of the power from the generator
+       and 18% from its OTA, because I_B's relative noise reaches VREF through Q1's VEB.
+     - minor
+     - The same rework as finding 14, since a larger degeneration voltage lowers the gain from
+       every noise voltage to I_B.
+     - Row noise (stretch), 47.7 uVrms at tt after the rework.

@@ -62,9 +62,9 @@ make tb          # whole reference at one corner: make tb MODE=full CORNER=ss TE
 make test        # the CI entry: own tests, signoff on every configuration, the pending list
 ```
 
-Other targets are `make trimscan MODE=full CORNER=ff` (VREF(T) and TC at every trim level), `make mc SEED=7` (best code and TC of each mismatch sample at tt) and `make signoff`. The targets `core`, `model` and `crossings` are not built yet and say so.
+Other targets are `make trimscan MODE=full CORNER=ff` (VREF(T) and TC at every trim level), `make mc SEED=7` (best code and TC of each mismatch sample at tt), `make core` (the core's GDS, then DRC, LVS and the extracted core bench), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, outside CI) and `make signoff`. `make layout` builds only the core's GDS into `build/gds/`, `make views` also writes the loop benches' open top level into `build/views/`, and `make open-top` rewrites the committed copy after a change to the top level. The target `model` is not built yet and says so.
 
-The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, Tcl with tcllib and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses and checks for the rest. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, Magic, Tcl with tcllib and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses and checks for the rest. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Blocks
 
@@ -76,15 +76,32 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | blora_ctrl | VDD VSS EN MODE TRIM0..TRIM5 RUN ENA ENA_B LP LP_B BENA BENA_B TB0..TB5 TBB0..TBB5 | g5v0d10v5 gates | complementary drives, buffer enable held until RUN |
 | blora_startup | VDD VSS ENA_B PB NG RUN | g5v0d10v5, MIM | kicks PB while the generator carries no current, RUN high once it does |
 | blora_bias | VDD VSS ENA ENA_B LP LP_B PB NG DA DB | g5v0d10v5, nfet_01v8 triode SCCT and gate diode, MIM | self-biased I_B, divided by four in low power |
-| blora_ota | VDD VSS INP INN OUT NG | five g5v0d10v5 | holds DA = DB by driving PB (INP = DB, INN = DA) |
-| blora_core | VDD VSS PB ENA_B LP LP_B TB0..TB5 TBB0..TBB5 VCORE | 39 unit mirror devices, five SCCT stages of nfet_01v8, pnp_05v5, switches, MIM filter | VCORE |
+| blora_ota | VDD VSS INP INN OUT NG | five g5v0d10v5 groups of repeated units | holds DA = DB by driving PB (INP = DB, INN = DA) |
+| blora_core | VDD VSS PB ENA_B LP LP_B TB0..TB5 TBB0..TBB5 VCORE | 39 unit mirror devices, five SCCT stages of nfet_01v8, pnp_05v5, switches, MIM filter | VCORE, drawn |
 | blora_buffer | VDD VSS PB ENA ENA_B INP INN OUT | g5v0d10v5, MIM Miller capacitor | unity-gain buffer into 100 pF (INN tied to OUT at the top) |
 
-The mirror reference is a pfet_g5v0d10v5 of W = 2 um and L = 4 um on PB, which carries I_B. The core unit is four such devices (400 nA at tt). Stages 1, 2, 4 and 5 get one core unit on their up device, stage 3 gets one to seven units of I_B from the trim array, and four core units are injected at VCORE. An off trim unit is dumped into S2, so Q1 and the two lower stages see the same current at every code. In low power, MODE also steers two of the four units of stage 4 and three of the four units of stage 5 into their middle nodes.
+The mirror reference is a pfet_g5v0d10v5 of W = 2 um and L = 4 um on PB, which carries I_B. The core unit is four such devices (400 nA at tt). Stages 1, 2 and 4 get one core unit on their up device, stage 5 gets two, stage 3 gets one to seven units of I_B from the trim array, and three core units are injected at VCORE. An off trim unit is dumped into S2, so Q1 and the two lower stages see the same current at every code. In low power, MODE also steers two of the four units of stage 4 and six of the eight units of stage 5 into their middle nodes, which restores the level of VREF as well as its slope.
 
-The SCCT stack sits in an isolated p-well whose body is the emitter of Q1, which keeps every nfet_01v8 terminal pair near 1.3 V at most in operation. A 10 pF MIM capacitor on VCORE makes VCORE rise no faster than the stage gates on a fast supply ramp, and a small clamp from each middle node onto its stage's gate passes excess current down the stack. The buffer is enabled only once the start-up timer reports current (RUN), because an enabled buffer on a floating bias dragged VREF up with the supply.
+The generator sets I_B with a degeneration voltage of about 133 mV across its triode SCCT. Its pair and lifters work near weak inversion with twelve times the W/L on the degenerated side, and its branches are fed by 16 and 24 units. In low power the triode's resistance is quadrupled, and 24 more units feed its gate diode so that the gate keeps its full-rate overdrive.
 
-Wire loads are estimated at 0.1 fF per um of route across a layout of about 170 um by 170 um and are placed on the top-level nets (PB 50 fF, NG 20 fF, VCORE 20 fF, the control lines 20 to 30 fF). Every MOS device carries drain and source areas and perimeters. The p-well to deep n-well junction is not in the schematic, because the kit's model of it breaks the operating point in ngspice (see the design notes).
+The SCCT stack sits in an isolated p-well whose body is the emitter of Q1, which keeps every nfet_01v8 terminal pair near 1.3 V at most in operation. A 10 pF MIM capacitor on VCORE makes VCORE rise no faster than the stage gates on a fast supply ramp, and a clamp from each middle node onto its stage's gate passes excess current down the stack. The buffer is enabled only once the start-up timer reports current (RUN), because an enabled buffer on a floating bias dragged VREF up with the supply.
+
+Every row simulates blora_core from its extraction (Magic, capacitance only) and the other five blocks from their schematics. The routes between blocks carry estimated wire loads of 0.1 fF per um on the top-level nets (PB 50 fF, NG 20 fF, DA and DB 5 fF, ENA and ENA_B 30 fF), and every MOS device of a schematic carries drain and source areas and perimeters. The p-well to deep n-well junction is in neither netlist as a diode: Magic extracts it as 0.94 pF from S0 to VDD, and the kit's diode model breaks the operating point in ngspice (see the design notes). Its leakage into S0 at 125 C, a few nA against Q1's 3.9 uA, is therefore not simulated.
+
+The schematic of blora_core writes each stack device as one instance with nf, while the layout has one device a finger. ngspice picks the model bin from an instance's total width, so the schematic core differs from the extracted one by about 8 mV of VCORE at ss_cold and ff_hot (same at tt). The extracted figures are the ones reported.
+
+## Layout
+
+The core is drawn by `layout/blora_core.tcl`, one Magic script that places the kit's generated devices in rows and joins them with straight straps. It measures 135 um by 109 um (14,793 um2).
+
+![core layout](doc/blora_core_layout.png)
+
+- The SCCT stack fills the left side in five rows, stage 1 at the bottom. Each row holds its down device, with a dummy finger at its left end, beside its up device in three or four sub-rows with a dummy finger at the right end, and its start-up clamp.
+- The stack sits in one p-well over deep n-well, with a p-well tie ring and tie strips between rows to S0, and an n-well ring over the deep n-well edge to VDD. Q1 sits below the stack's lower left corner.
+- The mirror array on the right holds the 39 W = 2, L = 4 units in 13 rows of three. Every feed's units sit in pairs about the centre unit (stage 3's fixed unit), and the six trim units pair with each other. A ring of 36 dummies with their gates at VDD surrounds the array, and the trim and mode switches sit in one row beneath it.
+- Sixteen metal-1 bus columns join the stack to the array. The 10 pF MIM capacitor (nine units) lies over the stack and the bus, with only li, metal 1 and metal 2 under it.
+
+`make core` checks it with `signoff/blora_core.toml`: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and VCORE of the extracted core alone (benches/core.sp, PB from a mirror diode fed with 100 nA) inside 1.17 to 1.33 V at every corner. Its planted fault leaves out the deep n-well, so the stack's body falls onto the substrate, and LVS catches it.
 
 ## Benches
 
@@ -101,10 +118,13 @@ Every bench is a plain ngspice deck in `benches/`. VDD comes through 10 ohm, eve
 | startup | bias_start_us, scct_vmax_v | ramps of 10 us and 1 ms, VCORE within 1% from the end of the ramp, largest terminal pair of every nfet_01v8 |
 | loop | buffer_pm_deg, bias_pm_deg | Middlebrook's double injection in both loops of an open copy of the top level |
 | noise | vn_uvrms | .noise at VREF, 10 Hz to 100 kHz |
-| events | en_recover_us, mode_recover_us, dip_recover_us, en_off_vref_v | EN low for 100 us, MODE up and down, VDD dip to 1.0 V for 200 us |
-| biasline | ib_spread_pct | I_B from 2.7 to 5.5 V at the corner's temperature, both modes |
+| events | en_recover_us, mode_recover_us, dip_recover_us, en_off_vref_v, mode_step_mv | EN low for 100 us, MODE up and down, VDD dip to 1.0 V for 200 us, and the DC step of VREF between modes |
+| biasline | ib_full_na, ib_low_na, ib_spread_pct | I_B (the mean of sixteen units on PB) from 2.7 to 5.5 V at the corner's temperature, both modes |
+| core (signoff/blora_core.toml) | vcore_v | the extracted core alone at the default code and full rate |
 
-The loop and biasline benches build the reference from its blocks in `benches/include/open_top.inc`, with the same wiring as `cells/blora.spice` plus a probe pair in each loop. A change to the top level must be made in both files. Block benches used while designing are in `benches/blocks/`, and a short note on each design failure met on the way is in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+The loop and biasline benches build the reference from its blocks in `benches/include/open_top.inc`, which `scripts/open_top.tcl` writes from `cells/blora.spice` with a probe pair in each loop. CI builds a fresh copy and signoff fails when it differs from the committed one. The trim, linereg and biasline benches use KLU and steps of 15 C or 0.2 V, because most sweep points on the extracted core need gmin stepping. At tt this gave the same TC, line regulation and I_B spread as the finer grids to within 0.01 ppm/C, 0.001 mV/V and 0.001%.
+
+Block benches are in `benches/blocks/` and run at any corner through `benches/blocks.toml`, which also holds the crossing corners and stays out of CI. The crossings run is recorded in `doc/crossings.md`. A short note on each design failure met on the way is in `doc/notes/`, and the review of the plan and of later changes is in `doc/design_review.rst`.
 
 ## Open work
 
