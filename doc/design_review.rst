@@ -128,3 +128,32 @@ The table keeps each finding, the change made to the plan and what covers it now
      - The same rework as finding 14, since a larger degeneration voltage lowers the gain from
        every noise voltage to I_B.
      - Row noise (stretch), 47.7 uVrms at tt after the rework.
+   * - 16
+     - The reworked generator adds 24 gate-diode feeds in low power. A start-up in low power at
+       5.5 V drives all 32 into the triode gate G during the kick, and G reached 1.81 V above
+       VSS at ss and -40 C (startup bench with lp = 1), over the 1.8 V limit of nfet_01v8.
+     - major
+     - The extra feeds pass a second switch gated by BENA_B, so they join only once the start-up
+       timer reports current. G then peaks at 1.76 V there.
+     - Project row scct_stress_low (startup bench at 5.5 V in low power, both ramps).
+   * - 17
+     - A change from full rate to low power at 5.5 V puts 32 feeds of the full-rate I_B into G
+       for a few microseconds. Worked by hand with single-device operating points, G peaks at
+       1.66 to 1.71 V, and would reach 1.8 V at ss if I_B at full rate rose to 120 nA.
+     - minor
+     - None yet. The 12.8 pF on PB slows the step and must not be reduced for phase margin.
+     - Not covered: no bench records the nfet_01v8 terminal pairs through a mode change.
+   * - 18
+     - The surge clamp on G takes about 6.5% of the gate-diode current at 125 C and none below
+       27 C, so I_B falls at the hot end only and VEB bends by about 2.3 mV, worth up to 7 to
+       11 ppm/C of TC in both modes.
+     - minor
+     - None. The TC rows keep their margin with it (full rate at most 24.9 ppm/C, low power at
+       most 37.5 ppm/C at the corners).
+     - Rows tc_full, tc_low and tc_full_mismatch.
+   * - 19
+     - Low-power supply current is 7.67 uA at tt against 8 uA, a 4% margin, because the
+       generator draws 2.1 uA in low power and its current ratio is 3.74 rather than 4.
+     - minor
+     - None yet. A 7 to 10% longer low-power triode extension would restore the ratio of 4.
+     - Row iq_low.

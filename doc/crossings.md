@@ -31,54 +31,69 @@ Limits are the specification's rows and the project's own rows. The generator's 
 
 ## Results
 
-The run was `make crossings` in a clean clone of commit 249fc4c on 2026-12-24 at 23:49 UTC, in 1 min 58 s. An earlier run on commit 69cc647, whose benches and circuits are the same, gave the same figures.
+The run was `make crossings` in the working tree at commit f17414a on 2026-12-25 at 02:13 UTC, with the core from its extraction. It took about 17 minutes with two runs at a time. The table is the one that `scripts/crossings_table.tcl` wrote, with the deck's own figure names.
 
 | bench | figure | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| bias_dc | I_B, full rate (nA) | none | 81.39 | 115.2 | 80.81 | 115.4 | - | - |
-| bias_dc | I_B, low power (nA) | none | 20.07 | 30.12 | 19.96 | 29.88 | - | - |
-| bias_dc | I_B spread over 2.7 to 5.5 V, full rate (%) | 5 max | 0.94 | 0.65 | 0.94 | 0.65 | - | - |
-| bias_dc | I_B spread over 2.7 to 5.5 V, low power (%) | 5 max | 1.07 | 1.06 | 1.07 | 1.07 | - | - |
-| bias_dc | largest nfet_01v8 pair, full rate (V) | 1.8 max | 0.93 | 0.94 | 0.93 | 0.94 | - | - |
-| bias_dc | largest nfet_01v8 pair, low power (V) | 1.8 max | 0.76 | 0.69 | 0.76 | 0.69 | - | - |
-| bias_start | start-up after 10 us ramp, full rate (us) | 300 max | 11.9 | 22.8 | 28.0 | 10.8 | - | - |
-| bias_start | start-up after 10 us ramp, low power (us) | 300 max | 37.4 | 34.9 | 47.3 | 35.2 | - | - |
-| bias_start | start-up after 1 ms ramp, full rate (us) | 300 max | 4.5 | 1.3 | 2.4 | 3.3 | - | - |
-| bias_start | start-up after 1 ms ramp, low power (us) | 300 max | 23.3 | 13.3 | 16.4 | 20.1 | - | - |
-| bias_start | recovery after EN, full rate (us) | 300 max | 33.1 | 62.1 | 63.7 | 25.8 | - | - |
-| bias_start | recovery after EN, low power (us) | 300 max | 54.0 | 75.1 | 85.2 | 51.9 | - | - |
-| bias_start | recovery after the dip, full rate (us) | 300 max | 12.2 | 9.2 | 9.7 | 12.2 | - | - |
-| bias_start | recovery after the dip, low power (us) | 300 max | 39.5 | 29.2 | 29.7 | 39.0 | - | - |
-| bias_start | largest nfet_01v8 pair, full rate (V) | 1.8 max | 1.32 | 1.13 | 1.05 | 1.29 | - | - |
-| bias_start | largest nfet_01v8 pair, low power (V) | 1.8 max | 1.24 | 0.79 | 0.85 | 1.14 | - | - |
-| bias_loop | phase margin, full rate (deg) | 45 min | 90.2 | 88.8 | 90.1 | 89.3 | - | - |
-| bias_loop | phase margin, low power (deg) | 45 min | 87.9 | 86.0 | 87.5 | 86.9 | - | - |
-| buffer_loop | phase margin, full rate (deg) | 45 min | 56.5 | 50.6 | 51.1 | 54.8 | - | - |
-| buffer_loop | phase margin, low power (deg) | 45 min | 62.7 | 54.1 | 56.8 | 58.2 | - | - |
-| core_tc | VCORE at 27 C, default code (V) | none | 1.276 | 1.271 | 1.263 | 1.284 | - | - |
-| core_tc | TC at the default code (ppm/C) | none | 36.1 | 31.6 | 58.7 | 9.6 | - | - |
-| core_tc | best level | none | 2 | 2 | 1 | 3 | - | - |
-| core_tc | TC at the best level (ppm/C) | 80 max | 10.1 | 5.5 | 16.3 | 9.6 | - | - |
-| core_tc | TC in low power at that level (ppm/C) | 120 max | 14.5 | 19.0 | 44.1 | 13.7 | - | - |
-| core_tc | smallest up-device VDS/UT | 5 min | 7.94 | 6.81 | 7.78 | 6.97 | - | - |
-| core_tc | largest nfet_01v8 gate to body (V) | 1.8 max | 1.26 | 1.24 | 1.26 | 1.24 | - | - |
-| tb | VREF at the default code (V) | 1.17 to 1.33 | 1.266 | 1.278 | 1.258 | 1.290 | - | - |
-| tb | supply current (uA) | none | 20.3 | 26.5 | 20.3 | 26.5 | - | - |
-| startup | VCORE start-up after a 10 ms ramp (us) | 300 max | - | - | - | - | 0 | 0 |
-| startup | largest nfet_01v8 pair, 10 ms ramp (V) | 1.8 max | - | - | - | - | 1.011 | 1.178 |
-| startup | VCORE start-up after a 10 ms ramp at 5.5 V (us) | 300 max | - | - | - | - | 0 | 0 |
-| startup | largest nfet_01v8 pair, 10 ms ramp at 5.5 V (V) | 1.8 max | - | - | - | - | 1.012 | 1.178 |
+| bias_dc | ib_na_lp0 | none | 83.93 | 106.6 | 82.92 | 106.8 | - | - |
+| bias_dc | ib_na_lp1 | none | 25.01 | 27.53 | 24.77 | 27.16 | - | - |
+| bias_dc | ib_spread_pct_lp0 | 5 max | 1.21 | 1.007 | 1.225 | 1.005 | - | - |
+| bias_dc | ib_spread_pct_lp1 | 5 max | 0.973 | 2.109 | 0.9825 | 2.138 | - | - |
+| bias_dc | thin_pair_v_lp0 | 1.8 max | 1.073 | 1.115 | 1.073 | 1.115 | - | - |
+| bias_dc | thin_pair_v_lp1 | 1.8 max | 1.115 | 1.123 | 1.115 | 1.123 | - | - |
+| bias_start | t_ramp_us_lp0 | 300 max | 32.23 | 110.9 | 139.5 | 27.76 | - | - |
+| bias_start | t_ramp_us_lp1 | 300 max | 44.29 | 112.2 | 143.5 | 42.38 | - | - |
+| bias_start | t_slow_ramp_us_lp0 | 300 max | 0.801 | -146.7 | -73.69 | -1.655 | - | - |
+| bias_start | t_slow_ramp_us_lp1 | 300 max | 6.651 | 2.424 | 3.205 | 5.986 | - | - |
+| bias_start | t_enable_us_lp0 | 300 max | 49.21 | 150.3 | 174 | 45.36 | - | - |
+| bias_start | t_enable_us_lp1 | 300 max | 62.03 | 152 | 175.3 | 60.28 | - | - |
+| bias_start | t_dip_us_lp0 | 300 max | 10.77 | 9.154 | 14.49 | 7.6 | - | - |
+| bias_start | t_dip_us_lp1 | 300 max | 24.79 | 18.98 | 14.35 | 26.17 | - | - |
+| bias_start | thin_pair_v_lp0 | 1.8 max | 1.279 | 1.11 | 1.129 | 1.451 | - | - |
+| bias_start | thin_pair_v_lp1 | 1.8 max | 1.767 | 1.157 | 1.232 | 1.459 | - | - |
+| bias_loop | bias_pm_deg_lp0 | 45 min | 79.32 | 71.37 | 76.98 | 74.71 | - | - |
+| bias_loop | bias_pm_deg_lp1 | 45 min | 74.03 | 64.39 | 70.56 | 69.03 | - | - |
+| buffer_loop | buffer_pm_deg_lp0 | 45 min | 56.46 | 50.56 | 51.09 | 54.79 | - | - |
+| buffer_loop | buffer_pm_deg_lp1 | 45 min | 62.72 | 54.08 | 56.76 | 58.21 | - | - |
+| core_tc | vcore_27_default_v | none | 1.224 | 1.238 | 1.212 | 1.25 | - | - |
+| core_tc | tc_full_default_ppm | none | 39.13 | 22.56 | 62.86 | 5.344 | - | - |
+| core_tc | best_n | none | 2 | 2 | 1 | 3 | - | - |
+| core_tc | tc_full_ppm | 80 max | 11.42 | 8.003 | 16.87 | 5.344 | - | - |
+| core_tc | tc_low_ppm | 120 max | 25.48 | 41.8 | 66.24 | 33.77 | - | - |
+| core_tc | min_up_vds_ut | 5 min | 6.972 | 5.691 | 6.802 | 5.855 | - | - |
+| core_tc | max_nfet_v | 1.8 max | 1.193 | 1.185 | 1.189 | 1.19 | - | - |
+| tb | vref_v | 1.17 to 1.33 | 1.216 | 1.239 | 1.209 | 1.25 | - | - |
+| tb | iq_ua | none | 22.87 | 27.04 | 22.79 | 27.09 | - | - |
+| startup | bias_start_us | 300 max | - | - | - | - | 0 | 0 |
+| startup | scct_vmax_v | 1.8 max | - | - | - | - | 1.07 | 1.121 |
+| startup | bias_start_us, 5.5 V | 300 max | - | - | - | - | 0 | 0 |
+| startup | scct_vmax_v, 5.5 V | 1.8 max | - | - | - | - | 1.167 | 1.121 |
 
-The figure names in the run's own table are those of the decks (for example `ib_spread_pct_lp0` and `t_ramp_us_lp1`). A start-up time of 0 means that VCORE was already within 1% of its final value when the 10 ms ramp ended. Every figure is inside its limit at every crossing, so no block was mended and nothing is listed as unmet.
+A start-up time of 0 means that VCORE was already within 1% of its final value when the 10 ms ramp ended. A negative `t_slow_ramp_us` means that I_B was already within its band before the end of the 1 ms ramp. Every figure is inside its limit at every crossing.
+
+The commit after this run (0a3b7a5) holds the low-power gate feeds off until the start-up timer reports current, because a start-up in low power at 5.5 V put 1.767 V across the generator's thin-oxide devices at ss_cold_hv above (`thin_pair_v_lp1`). Only bias_start depends on that change, so we ran it again at the four crossings (`signoff sim benches/blocks.toml bias_start --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high`, 2026-12-25 02:57 UTC):
+
+| figure | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| t_ramp_us_lp0 | 300 max | 32.1 | 110.8 | 139.7 | 27.8 |
+| t_ramp_us_lp1 | 300 max | 45.0 | 122.5 | 143.9 | 44.0 |
+| t_enable_us_lp0 | 300 max | 49.1 | 150.3 | 174.4 | 45.3 |
+| t_enable_us_lp1 | 300 max | 62.3 | 162.9 | 192.6 | 61.9 |
+| t_dip_us_lp0 | 300 max | 10.8 | 9.2 | 14.6 | 7.7 |
+| t_dip_us_lp1 | 300 max | 25.5 | 19.1 | 14.1 | 27.3 |
+| t_slow_ramp_us_lp0 | 300 max | 0.8 | -146.8 | -76.4 | -1.5 |
+| t_slow_ramp_us_lp1 | 300 max | 6.7 | 2.4 | 3.2 | 6.0 |
+| thin_pair_v_lp0 (V) | 1.8 max | 1.279 | 1.110 | 1.124 | 1.448 |
+| thin_pair_v_lp1 (V) | 1.8 max | 1.587 | 1.139 | 1.203 | 1.394 |
 
 What the crossings show:
-- The passives corner moves the core, although the core holds no resistor. The kit divides the saturation current of pnp_05v5 by the p+ diffusion sheet-resistance factor of the res corner, so Q1's VEB follows res. At ss_rc_low the core bench's best level is the first, the end of the trim range, and the default code reaches 58.7 ppm/C against 36.4 ppm/C at ss_cold (`signoff sim benches/blocks.toml core_tc --corner ss_cold`). The core bench feeds a constant current, while the generator's own current rises with temperature, so the whole reference's trim bench decides the code. That bench is not part of `make crossings`, and a separate run of it is below.
-- Among the crossings the buffer's margin is smallest at ff_hot_lv, 50.6 degrees at full rate. The same bench gives 49.9 degrees at ff_hot (`signoff sim benches/blocks.toml buffer_loop --corner ff_hot`), so the crossing is not the worst case.
-- The generator is slowest to recover from EN at ss_rc_low in low power, 85 us.
+- The passives corner moves the core, although the core holds no resistor. The kit divides the saturation current of pnp_05v5 by the p+ diffusion sheet-resistance factor of the res corner, so Q1's VEB follows res. At ss_rc_low the core bench's best level is the first, the end of the trim range. The core bench feeds a constant current, while the generator's own current rises with temperature, so the whole reference's trim bench decides the code (below).
+- The generator is slowest to start and to recover from EN at ss_rc_low and ff_hot_lv, up to 193 us in low power, because the 12.8 pF on PB charges from the kick current.
+- The smallest up-device headroom is 5.69 UT at ff_hot_lv, against 5.
 
 ## Whole-reference trim at the crossings
 
-Because the passives corner moves the best code, we also ran the whole reference's trim bench at each crossing, in the same clean clone of commit 249fc4c (`signoff sim benches/blocks.toml trim --corner CORNER`, with the trim bench added to that configuration in the commit after it). Levels are counted from 1, one more than the number of ones on TRIM, so the default is the third. The bench itself prints best_level counted from 0, and core_tc prints best_n counted from 1.
+This part was run on the first cut (commit 249fc4c), before the stack, the steering and the generator changed, and has not been repeated on the current design. Because the passives corner moves the best code, we also ran the whole reference's trim bench at each crossing, in the same clean clone of commit 249fc4c (`signoff sim benches/blocks.toml trim --corner CORNER`, with the trim bench added to that configuration in the commit after it). Levels are counted from 1, one more than the number of ones on TRIM, so the default is the third. The bench itself prints best_level counted from 0, and core_tc prints best_n counted from 1.
 
 | figure | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
