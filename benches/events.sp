@@ -47,6 +47,12 @@ end
 tran 0.5u 2700u 0 1u
 meas tran vref_off avg v(vref) from=490u to=500u
 echo "en_off_vref_v = $&vref_off"
+
+* GENERATOR GATE THROUGH THE MODE CHANGES
+* G is the highest node of the generator's nfet_01v8 devices, whose other terminals sit at or
+* above VSS, so its peak is their largest terminal pair.
+meas tran mode_gate_v max v(xdut.xbias.g) from=1000u to=2000u
+echo "mode_gate_v = $&mode_gate_v"
 if running_full & running_low
   echo "window en_recover_us 1 500.1e-6 1000e-6 $&vref_full 0.005" > windows.txt
   echo "window mode_recover_us 1 1000.1e-6 1500e-6 $&vref_low 0.005" >> windows.txt

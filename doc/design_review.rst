@@ -141,8 +141,9 @@ The table keeps each finding, the change made to the plan and what covers it now
        for a few microseconds. Worked by hand with single-device operating points, G peaks at
        1.66 to 1.71 V, and would reach 1.8 V at ss if I_B at full rate rose to 120 nA.
      - minor
-     - None yet. The 12.8 pF on PB slows the step and must not be reduced for phase margin.
-     - Not covered: no bench records the nfet_01v8 terminal pairs through a mode change.
+     - None needed. The events bench at 5.5 V gives a peak of G of 1.56 V at ss and 1.62 V at
+       ff. The 12.8 pF on PB slows the step and must not be reduced for phase margin.
+     - Project row mode_stress (events bench at 5.5 V, peak of G through both MODE changes).
    * - 18
      - The surge clamp on G takes about 6.5% of the gate-diode current at 125 C and none below
        27 C, so I_B falls at the hot end only and VEB bends by about 2.3 mV, worth up to 7 to
