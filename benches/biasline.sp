@@ -33,6 +33,8 @@ XIB14 ib_drain pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps
 XIB15 ib_drain pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XIB16 ib_drain pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 VIB ib_drain 0 1.5
+* high in a mismatch sample, whose rows take I_B at 2.7 V only, so its sweeps stop at 2.9 V
+VMCFLAG mc_flag 0 {MC_MM_SWITCH}
 .option num_threads=1
 * KLU and 0.2 V steps keep the sweep short on the extracted core, where most points need gmin stepping
 .option klu
@@ -44,13 +46,20 @@ set num_threads=1
 let ok_full = 0
 let spread_full = 0
 let ib_full_na = 0
-dc VSUP 2.7 5.5 0.2
+let sample = 0
+let stop = 5.5
+dc VSUP 2.7 2.9 0.2
+let sample = vecmax(v(mc_flag)) > 0.5
+if sample
+  let stop = 2.9
+end
+dc VSUP 2.7 $&stop 0.2
 let ib_full = i(VIB) / 16
 let ok_full = (vecmin(-i(VSUP)) >= v(iq_floor_full)[0]) & (vecmin(v(vcore)) >= 1)
 let spread_full = (vecmax(ib_full) - vecmin(ib_full)) / mean(ib_full) * 100
 let ib_full_na = ib_full[0] * 1e9
 alter VMODEW dc = 1
-dc VSUP 2.7 5.5 0.2
+dc VSUP 2.7 $&stop 0.2
 let ib_low = i(VIB) / 16
 let ok_low = (vecmin(-i(VSUP)) >= v(iq_floor_low)[0]) & (vecmin(v(vcore)) >= 1)
 let spread_low = (vecmax(ib_low) - vecmin(ib_low)) / mean(ib_low) * 100
@@ -61,9 +70,10 @@ if spread_low > spread_full
 end
 echo "ib_full_na = $&ib_full_na"
 echo "ib_low_na = $&ib_low_na"
-if ok_full & ok_low
+if ok_full & ok_low & (sample = 0)
   echo "ib_spread_pct = $&ib_spread_pct"
-else
+end
+if (ok_full & ok_low) = 0
   echo "biasline: a point of the sweep is not the running state"
 end
 .endc

@@ -15,6 +15,8 @@ VSUP vdds 0 {vdd}
 VENW enw 0 1
 VMODEW modew 0 0
 VLOWALL low_all 0 {low_all}
+* high in a mismatch sample, whose only row is the full-rate yield
+VMCFLAG mc_flag 0 {MC_MM_SWITCH}
 .option num_threads=1
 * KLU and 15 C steps: with the extracted core most sweep points need gmin stepping, and 34
 * points a sweep made the mismatch run far too long. At tt the coarser grid gave the same
@@ -33,6 +35,7 @@ let updev_min = 1e6
 let running = 1
 let sweep_all = 0
 let level = 0
+let sample = 0
 
 while level < 7
   alterparam level = $&level
@@ -45,6 +48,7 @@ while level < 7
   meas dc vcold find v(vref) at=-40
   meas dc vhot find v(vref) at=125
   let tc_full[level] = (vecmax(v(vref)) - vecmin(v(vref))) / v27 / 165 * 1e6
+  let sample = v(mc_flag)[0] > 0.5
   let iq_min = vecmin(-i(VSUP))
   let vcore_min = vecmin(v(xdut.vcore))
   if (iq_min < v(iq_floor_full)[0]) | (vcore_min < 1)
@@ -81,11 +85,12 @@ end
 
 * LOW POWER
 * At the best full-rate code, and at the first level, whose single stage-3 unit leaves the
-* least up-device headroom; at every level when low_all is set.
+* least up-device headroom; at every level when low_all is set. Mismatch samples skip it,
+* because only the full-rate yield row runs on them, and that saves a fifth of CI's time.
 let sweep_all = v(low_all)[0] gt 0.5
 let level = 0
 while level < 7
-  if sweep_all | (level = best) | (level = 0)
+  if (sample = 0) & (sweep_all | (level = best) | (level = 0))
     alterparam level = $&level
     reset
     alter VMODEW dc = 1
@@ -119,12 +124,17 @@ let tc_full_ppm = tc_full[best]
 let tc_low_ppm = tc_low[best]
 let tc_pass_80 = tc_full_ppm <= 80
 echo "best_level = $&best"
-if running
+if running & sample
+  echo "tc_full_ppm = $&tc_full_ppm"
+  echo "tc_pass_80 = $&tc_pass_80"
+end
+if running & (sample = 0)
   echo "tc_full_ppm = $&tc_full_ppm"
   echo "tc_low_ppm = $&tc_low_ppm"
   echo "tc_pass_80 = $&tc_pass_80"
   echo "updev_vds_ut_min = $&updev_min"
-else
+end
+if running = 0
   * A sample that leaves the running state does not reach 80 ppm/C either: it counts as a
   * miss in the mismatch yield, while its TC figures stay void.
   echo "trim: a point of a sweep is not the running state"

@@ -5,7 +5,7 @@ XCTRL VDD VSS EN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RUN ENA ENA_B LP LP_B
 
 * CURRENT GENERATOR
 XSTART VDD VSS ENA_B PB NG RUN blora_startup
-XBIAS VDD VSS ENA ENA_B LP LP_B PB NG DA DB BENA_B blora_bias
+XBIAS VDD VSS ENA ENA_B LP LP_B PB NG DA DB blora_bias
 XOTA VDD VSS DB DA PB NG blora_ota
 
 * CORE AND BUFFER

@@ -1,4 +1,4 @@
-.subckt blora_bias VDD VSS ENA ENA_B LP LP_B PB NG DA DB BENA_B
+.subckt blora_bias VDD VSS ENA ENA_B LP LP_B PB NG DA DB
 
 * BRANCH FEEDS
 * The current of branch B sets I_B through the triode, so its feed mismatch reaches I_B about
@@ -114,8 +114,6 @@ XPG7 GT PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XPG8 GT PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 * Low power adds 24 unit feeds through XSWG, so the diode keeps its full-rate current and
 * overdrive while I_B falls by four. Off, GX rests at VDD and the units carry nothing.
-* XSWR holds them off until the start-up timer reports current (BENA_B low). A start-up in
-* low power with all 32 feeds on put G 1.81 V above VSS at ss, -40 C and 5.5 V.
 XPX1 GX PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XPX2 GX PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XPX3 GX PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
@@ -140,8 +138,7 @@ XPX21 GX PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XPX22 GX PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XPX23 GX PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XPX24 GX PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XSWG GR LP_B GX VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XSWR GT BENA_B GR VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XSWG GT LP_B GX VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * lifts GT toward DA, so the gate feeds see about the drain voltage of the branch feeds
 XLG GT GT G VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=16 as=16 pd=65 ps=65
 * long diode, 8 I_B

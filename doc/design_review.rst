@@ -133,9 +133,12 @@ The table keeps each finding, the change made to the plan and what covers it now
        5.5 V drives all 32 into the triode gate G during the kick, and G reached 1.81 V above
        VSS at ss and -40 C (startup bench with lp = 1), over the 1.8 V limit of nfet_01v8.
      - major
-     - The extra feeds pass a second switch gated by BENA_B, so they join only once the start-up
-       timer reports current. G then peaks at 1.76 V there.
-     - Project row scct_stress_low (startup bench at 5.5 V in low power, both ramps).
+     - Not fixed. Holding the extra feeds off until the start-up timer reports current (a
+       switch gated by BENA_B) brought G to 1.76 V, but 8 of 30 mismatch samples then fell
+       into a dead low-power state in the trim bench's DC sweeps, so it was taken out. A gate
+       diode made four times longer in low power, in place of the extra feeds, is the next try.
+     - Project row scct_stress_low (startup bench at 5.5 V in low power, both ramps), unmet
+       and listed in signoff/pending.
    * - 17
      - A change from full rate to low power at 5.5 V puts 32 feeds of the full-rate I_B into G
        for a few microseconds. Worked by hand with single-device operating points, G peaks at

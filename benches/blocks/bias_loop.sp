@@ -18,9 +18,7 @@ RLP lp_src lp 1k
 RLPB lpb_src lp_b 1k
 
 * BLOCKS
-* running state, so the low-power gate feeds are let in
-RBENAB 0 bena_b 1k
-XBIAS vdd 0 ena ena_b lp lp_b pb ng da db bena_b blora_bias
+XBIAS vdd 0 ena ena_b lp lp_b pb ng da db blora_bias
 XOTA vdd 0 db da out ng blora_ota
 
 * LOOP PROBE

@@ -23,10 +23,7 @@ RLP lp_src lp 1k
 RLPB lpb_src lp_b 1k
 
 * BLOCKS
-* buffer-enable complement as the control block makes it from ENA and RUN
-BBENAB benab_src 0 V = v(vdd) * ((v(ena) > v(vdd) / 2) && (v(run) > v(vdd) / 2) ? 0 : 1)
-RBENAB benab_src bena_b 1k
-XBIAS vdd 0 ena ena_b lp lp_b pb ng da db bena_b blora_bias
+XBIAS vdd 0 ena ena_b lp lp_b pb ng da db blora_bias
 XOTA vdd 0 db da pb ng blora_ota
 XSTART vdd 0 ena_b pb ng run blora_startup
 

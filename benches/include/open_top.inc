@@ -4,7 +4,7 @@
 * buffer's inverting input. Remake it with that script after any change to the top level.
 XCTRL vdd 0 en mode trim0 trim1 trim2 trim3 trim4 trim5 run ena ena_b lp lp_b bena bena_b tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5 blora_ctrl
 XSTART vdd 0 ena_b pb ng run blora_startup
-XBIAS vdd 0 ena ena_b lp lp_b pb ng da db bena_b blora_bias
+XBIAS vdd 0 ena ena_b lp lp_b pb ng da db blora_bias
 XOTA vdd 0 db da pb_ota ng blora_ota
 XCORE vdd 0 pb ena_b lp lp_b tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5 vcore blora_core
 XBUF vdd 0 pb bena bena_b vcore vref_fb vref blora_buffer

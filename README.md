@@ -118,7 +118,7 @@ Every bench is a plain ngspice deck in `benches/`. VDD comes through 10 ohm, eve
 | startup | bias_start_us, scct_vmax_v | ramps of 10 us and 1 ms, VCORE within 1% from the end of the ramp, largest terminal pair of every nfet_01v8 |
 | loop | buffer_pm_deg, bias_pm_deg | Middlebrook's double injection in both loops of an open copy of the top level |
 | noise | vn_uvrms | .noise at VREF, 10 Hz to 100 kHz |
-| events | en_recover_us, mode_recover_us, dip_recover_us, en_off_vref_v, mode_step_mv | EN low for 100 us, MODE up and down, VDD dip to 1.0 V for 200 us, and the DC step of VREF between modes |
+| events | en_recover_us, mode_recover_us, dip_recover_us, en_off_vref_v, mode_step_mv, mode_gate_v | EN low for 100 us, MODE up and down, VDD dip to 1.0 V for 200 us, the DC step of VREF between modes, and the peak of the generator's triode gate through the MODE changes |
 | biasline | ib_full_na, ib_low_na, ib_spread_pct | I_B (the mean of sixteen units on PB) from 2.7 to 5.5 V at the corner's temperature, both modes |
 | core (signoff/blora_core.toml) | vcore_v | the extracted core alone at the default code and full rate |
 
@@ -130,8 +130,10 @@ Block benches are in `benches/blocks/` and run at any corner through `benches/bl
 
 `signoff/pending` lists everything that is not met or not built yet, and CI prints it. In short:
 - The real-number SystemVerilog model, its fit from block simulations, `make model` and the two model rows.
-- The core drawn in Magic Tcl, its DRC, LVS and extracted benches, and `make core`.
-- The datasheet, the planted fault that moves a figure of the model and the planted layout fault.
-- Each block's shortest bench at the crossings of the specification's ranges (`make crossings`).
+- The datasheet and the planted fault that moves a figure of the model.
+- The project row scct_stress_low: a start-up in low power at 5.5 V puts 1.81 V across the generator's thin-oxide triode at ss_cold, over the 1.8 V limit.
 
-The noise stretch goal is missed at about 130 uVrms. A stretch row gates nothing, so signoff prints the miss as a note and refuses a pending row for it. The mismatch row is met with no margin. In the 30 samples at tt, the 27 that stayed in the running state reached 6.3 to 13.2 ppm/C at their best code (the second to the sixth level), and VREF at the default code spread from 1.230 to 1.290 V (sigma 13 mV). The other three fell below half of the typical supply current somewhere in their sweeps, because the generator's current still varies by about 3 to 1 over the samples. A sample whose sweep leaves the running state is counted as one that misses 80 ppm/C, so the share is 0.90. A lower mismatch of the generator is the next design step.
+Known weak points, not rows of their own:
+- Low-power supply current is 7.67 uA at tt against 8 uA, because the generator's current ratio between modes is 3.74 rather than 4.
+- The leakage of the p-well to deep n-well junction at 125 C is not simulated (see Blocks).
+- The whole reference's trim bench at the crossing corners was last run on the first cut (doc/crossings.md).

@@ -71,20 +71,7 @@ The run was `make crossings` in the working tree at commit f17414a on 2026-12-25
 
 A start-up time of 0 means that VCORE was already within 1% of its final value when the 10 ms ramp ended. A negative `t_slow_ramp_us` means that I_B was already within its band before the end of the 1 ms ramp. Every figure is inside its limit at every crossing.
 
-The commit after this run (0a3b7a5) holds the low-power gate feeds off until the start-up timer reports current, because a start-up in low power at 5.5 V put 1.767 V across the generator's thin-oxide devices at ss_cold_hv above (`thin_pair_v_lp1`). Only bias_start depends on that change, so we ran it again at the four crossings (`signoff sim benches/blocks.toml bias_start --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high`, 2026-12-25 02:57 UTC):
-
-| figure | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
-|---|---|---|---|---|---|
-| t_ramp_us_lp0 | 300 max | 32.1 | 110.8 | 139.7 | 27.8 |
-| t_ramp_us_lp1 | 300 max | 45.0 | 122.5 | 143.9 | 44.0 |
-| t_enable_us_lp0 | 300 max | 49.1 | 150.3 | 174.4 | 45.3 |
-| t_enable_us_lp1 | 300 max | 62.3 | 162.9 | 192.6 | 61.9 |
-| t_dip_us_lp0 | 300 max | 10.8 | 9.2 | 14.6 | 7.7 |
-| t_dip_us_lp1 | 300 max | 25.5 | 19.1 | 14.1 | 27.3 |
-| t_slow_ramp_us_lp0 | 300 max | 0.8 | -146.8 | -76.4 | -1.5 |
-| t_slow_ramp_us_lp1 | 300 max | 6.7 | 2.4 | 3.2 | 6.0 |
-| thin_pair_v_lp0 (V) | 1.8 max | 1.279 | 1.110 | 1.124 | 1.448 |
-| thin_pair_v_lp1 (V) | 1.8 max | 1.587 | 1.139 | 1.203 | 1.394 |
+The commit after this run (0a3b7a5) held the generator's low-power gate feeds off until the start-up timer reported current, and a run of bias_start at the four crossings gave `thin_pair_v_lp1` of 1.587 V at ss_cold_hv against the 1.767 V above. That change was taken out again (see the design note on the low-power start-up stress), so the table above is the current design's.
 
 What the crossings show:
 - The passives corner moves the core, although the core holds no resistor. The kit divides the saturation current of pnp_05v5 by the p+ diffusion sheet-resistance factor of the res corner, so Q1's VEB follows res. At ss_rc_low the core bench's best level is the first, the end of the trim range. The core bench feeds a constant current, while the generator's own current rises with temperature, so the whole reference's trim bench decides the code (below).
