@@ -50,3 +50,7 @@ The block bench with 90 samples gave 8.5% and 10.0% for attempt 1 and 7.4% and 8
 The trim bench was not run on the mismatch samples of the reworked generator. With the lowest I_B of the 30 biasline samples at 83 nA (full rate) and 21 nA (low power), the supply current should stay near 80% of typical, well above the running-state floors at half of typical.
 
 Typical currents at tt: I_B is 100.2 nA at full rate and 26.8 nA in low power at 2.7 V. The generator and OTA draw 5.4 uA at full rate and 2.1 uA in low power, against 3.0 and 0.77 uA before, so the supply current rises by about 2.4 and 1.3 uA.
+
+## Measurement and CI figures
+
+The biasline bench took I_B through one W=2 L=4 unit of its own, whose threshold mismatch alone spread it by about 7% in low power. No feed of the core is a single unit, so the bench now takes I_B as the mean of sixteen units on PB, which cuts that share by four. The rows judge this measurement. The CI run of commit 1507dde gave sigma/mean of 0.055 at full rate and 0.068 in low power, and all 30 trim samples at tt stayed in the running state and reached 80 ppm/C (best TC 20.1 to 24.9 ppm/C).
