@@ -38,7 +38,7 @@ XMU5 G5 G5 VCORE S0 sky130_fd_pr__nfet_01v8 w=328 l=0.5 nf=164 ad=95.12 as=95.12
 * stage. Each clamp is a diode from a middle node onto its own stage's gate, which passes the
 * excess current down the stack. Running, it is reverse biased by one VGS.
 * Short and wide: behind the doubled stack gates, W=0.5 L=4 clamps let S2 reach 1.93 V above
-* S0 at ss, -40 C and 5.5 V; these hold it to 1.72 V.
+* S0 at ss, -40 C and 5.5 V; these hold it to 1.72 V in the schematic and 1.52 V as drawn.
 XCL5 VCORE VCORE G5 S0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCL4 S4 S4 G4 S0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCL3 S3 S3 G3 S0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -51,7 +51,7 @@ XCL1 S1 S1 G1 S0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=1
 XCF VCORE VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ISOLATED P-WELL
-* p-well about 90 um x 80 um around 628 fingers, deep n-well about 100 um x 90 um
+* p-well 84 um x 92 um around 628 fingers, deep n-well 87 um x 95 um, as drawn
 * The p-well to deep n-well junction is left out: the kit's pw2dn model carries a series
 * resistance that ngspice turns into a near short on S0. Its leakage at 125 C is a few nA
 * into S0, under 0.2% of the Q1 current.
