@@ -48,8 +48,9 @@ XPB23 DB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XPB24 DB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
 * LIFTERS
-* Diode lift of DA and DB for the OTA input range. XLB has eight times the W/L of XLA for
-* two thirds of its current, so the lifters add to the degeneration voltage as well as the pair.
+* Diode lift of DA and DB for the OTA input range. XLB has twelve times the W/L of XLA for
+* one and a half times its current, so the lifters add to the degeneration voltage as well as
+* the pair.
 * four units, W/L = 4 each
 XLA1 DA DA XA VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 XLA2 DA DA XA VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
