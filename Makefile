@@ -11,7 +11,7 @@ temp_at = $(if $(TEMP),--at temp=$(TEMP))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: tb trimscan mc test unit signoff core layout layout-png views open-top model crossings clean
+.PHONY: tb trimscan mc test unit signoff core layout layout-png views open-top model crossings clean plots plot-runs plot-docs trim-table
 
 # VREF, VCORE and supply current after start-up at one corner
 tb:
@@ -84,3 +84,37 @@ crossings: layout
 
 clean:
 	rm -rf build spec
+
+# PLOTS AND TRIM TABLE OF THE DATASHEET
+# make plots needs gnuplot (Debian gnuplot-nox), which CI does not install. The .run file
+# beside each script in doc/plots names the runs that it draws from.
+PLOT_CONFIG := benches/plots.toml
+PLOT_RUNS := build/plots/runs
+
+plots: layout
+	$(MAKE) plot-runs
+	$(MAKE) plot-docs
+
+# Two runs at a time, one core each, with each run's exit status beside its log. Reverse
+# order starts the long vref_temp and trim runs first.
+plot-runs:
+	rm -rf $(PLOT_RUNS)
+	mkdir -p $(PLOT_RUNS)
+	git log -1 --format='commit %H (%cd)' > $(PLOT_RUNS)/commit
+	date -u '+run %Y-%m-%d %H:%M UTC' >> $(PLOT_RUNS)/commit
+	layout=`sed -n 's/^layout = "\(.*\)"/\1/p' $(PLOT_CONFIG)`; test -s "$$layout" && \
+	    echo "config $(PLOT_CONFIG), blora_core from $$layout (md5 `md5sum < $$layout | cut -c1-32`)" >> $(PLOT_RUNS)/commit
+	echo "runs: signoff sim $(PLOT_CONFIG) BENCH --corner CORNER SETTINGS --samples 0 -j 1, for every line of doc/plots/*.run" >> $(PLOT_RUNS)/commit
+	git status --short cells benches | sed 's/^/uncommitted: /' >> $(PLOT_RUNS)/commit
+	cat doc/plots/*.run | grep -v '^ *\(#\|$$\)' | sort -u -r | \
+	xargs -P 2 -L 1 sh -c 'out=$(PLOT_RUNS)/$$0.$$1; corner=$$1; shift; mkdir -p $$out; \
+	    signoff sim $(PLOT_CONFIG) $$0 --corner $$corner "$$@" --samples 0 -j 1 --out $$out/sim > $$out/sim.log 2>&1; \
+	    echo $$? > $$out/status; echo "$$0 at $$corner: exit `cat $$out/status`"'
+	git status --short cells benches | sed 's/^/uncommitted at the end: /' >> $(PLOT_RUNS)/commit
+
+plot-docs: trim-table
+	tclsh doc/plots/draw.tcl $(PLOT_RUNS) doc
+
+trim-table:
+	tclsh doc/plots/trim_table.tcl $(PLOT_RUNS) > $(PLOT_RUNS)/trim_table.md
+	cp $(PLOT_RUNS)/trim_table.md doc/trim_table.md
