@@ -3,7 +3,7 @@ set encoding utf8
 set output sprintf("%s/plot_startup.png", doc)
 
 set title "Start-up after a 10 µs supply ramp to 3.3 V, full rate, default level, tt"
-set xrange [0:*]
+set xrange [0:300]
 set yrange [0:*]
 set xlabel "time (µs)"
 set ylabel "voltage (V)"
