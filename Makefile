@@ -56,8 +56,13 @@ open-top:
 layout-png:
 	$(PYTHON_EXE) layout/plot_core.py build/gds/blora_core.gds doc/blora_core_layout.png
 
-model:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# fit and comparison at one corner, then the model's table and its whole grid
+MODEL_RUNS := build/model
+model: layout
+	rm -rf $(MODEL_RUNS)/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER)) -j 1 --out $(MODEL_RUNS)/$(CORNER)
+	tclsh scripts/model_table.tcl $(MODEL_RUNS)/$(CORNER)/spec/model/$(call corner_name,$(CORNER)) \
+	    $(MODEL_RUNS)/grid_$(call corner_name,$(CORNER)).txt
 
 # CROSSINGS OF THE RANGES
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high

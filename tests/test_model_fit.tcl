@@ -1,0 +1,180 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts model_fit.tcl]
+set cases [file join $root tests cases model]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+set temps {}
+for {set t -40} {$t <= 125} {incr t 5} { lappend temps $t }
+
+# KNOWN ANSWERS
+
+test veb-known {Q1 fit recovers EG, NF, IS0 and XTI from a synthetic VEB at two currents} -body {
+    set truth [dict create eg 1.12 nf 1.012 ln_is0 -39.5 xti 4.2]
+    set points {}
+    foreach t $temps {
+        foreach current {3.9e-6 1.0e-6} {
+            lappend points [list $t $current [fit::veb_at $truth $t $current]]
+        }
+    }
+    set got [fit::veb $points]
+    list [near [dict get $got eg] 1.12 1e-4] [near [dict get $got nf] 1.012 1e-4] \
+        [near [dict get $got ln_is0] -39.5 1e-3] [near [dict get $got xti] 4.2 1e-3]
+} -result {1 1 1 1}
+
+test veb-sign {a VEB rising with temperature gives the opposite drift, not the same fit} -body {
+    set truth [dict create eg 1.12 nf 1.0 ln_is0 -39.5 xti 4.2]
+    set points {}
+    foreach t $temps {
+        foreach current {3.9e-6 1.0e-6} {
+            set veb [fit::veb_at $truth $t $current]
+            set at27 [fit::veb_at $truth 27 $current]
+            lappend points [list $t $current [expr {2 * $at27 - $veb}]]
+        }
+    }
+    set got [fit::veb $points]
+    near [dict get $got eg] 1.12 0.1
+} -result 0
+
+test current-known {generator current fit recovers a quintic in ln I} -body {
+    set truth {-16.1 0.21 -0.73 0.4 -0.2 0.1}
+    set currents [lmap t $temps { fit::current_at $truth $t }]
+    set got [fit::current $temps $currents]
+    set worst 0.0
+    foreach t $temps i $currents { set worst [expr {max($worst, abs([fit::current_at $got $t] / $i - 1))}] }
+    list [expr {$worst < 1e-9}] [near [lindex $got 0] -16.1 1e-6] [near [lindex $got 2] -0.73 1e-4]
+} -result {1 1 1}
+
+# Stage terms built from known weights, then fitted
+proc stage_points {stage truth} {
+    global temps
+    lassign $truth w d b e c0 c1 c2 c3
+    set points {}
+    foreach n {1 2 3 4 5 6 7} {
+        foreach t $temps {
+            set ut [expr {$::fit::k_q * ($t + 273.15)}]
+            set dt [expr {$t - 27.0}]
+            set unit [expr {1e-7 * (1 + 0.002 * $dt - 1e-5 * $dt * $dt)}]
+            set units [expr {$stage == 3 ? $n : 4.0}]
+            set ratio [expr {8.25 * ($stage == 3 ? (24.0 + $n) / $n : 6.0)}]
+            set source [expr {0.3 + 0.01 * $n + 0.0004 * $dt}]
+            set volts [expr {$w * $ut * log(1 + $ratio) + $d * $ut * log($units) + $b * $source
+                + $e * $ut * log($unit / 1e-7) + $c0 + $dt * ($c1 + $dt * ($c2 + $dt * $c3))}]
+            lappend points [list $t $ratio $units $source $unit $volts]
+        }
+    }
+    return $points
+}
+
+test stage3-known {stage 3 fit recovers its weights and departure} -body {
+    set truth {0.95 0.12 0.0 0.3 -0.012 -8.6e-5 1.2e-7 -3e-10}
+    set got [fit::stage 3 [stage_points 3 $truth]]
+    set ok {}
+    foreach value [lrange $got 0 7] expected $truth {
+        lappend ok [near $value $expected [expr {1e-3 * max(abs($expected), 1e-6)}]]
+    }
+    list $ok [expr {[lindex $got end] < 1e-9}]
+} -result {{1 1 1 1 1 1 1 1} 1}
+
+test stage4-known {stage 4 fit recovers its body coefficient, with the logarithm's weight fixed at one} -body {
+    set truth {1.0 0.0 0.009 -0.4 0.0012 -4.5e-5 1.4e-7 -3.6e-10}
+    set got [fit::stage 4 [stage_points 4 $truth]]
+    list [near [lindex $got 2] 0.009 1e-6] [near [lindex $got 3] -0.4 1e-4] [near [lindex $got 4] 0.0012 1e-6]
+} -result {1 1 1}
+
+test stage-factor-two {stage 3 with its logarithm doubled is fitted as doubled} -body {
+    set got [fit::stage 3 [stage_points 3 {1.9 0.12 0.0 0.3 -0.012 -8.6e-5 1.2e-7 -3e-10}]]
+    near [lindex $got 0] 1.9 1e-3
+} -result 1
+
+test offset-known {buffer offset: cubic at the fit supply and the mean supply slope} -body {
+    set points {}
+    foreach t $temps {
+        set dt [expr {$t - 27.0}]
+        foreach vdd {2.7 3.3 5.5} {
+            lappend points [list $t $vdd [expr {1e-3 + 2e-6 * $dt - 3e-9 * $dt * $dt + 5e-5 * ($vdd - 3.3)}]]
+        }
+    }
+    lassign [fit::offset $points 3.3] o0 o1 o2 o3 slope worst
+    list [near $o0 1e-3 1e-9] [near $o1 2e-6 1e-11] [near $slope 5e-5 1e-9]
+} -result {1 1 1}
+
+test first-order-known {dead time and time constant from the 10% and 90% times} -body {
+    set tau 20e-6
+    set delay 5e-6
+    lassign [fit::first_order [expr {$delay + $tau * log(1 / 0.9)}] [expr {$delay + $tau * log(10)}]] d t
+    list [near $d $delay 1e-12] [near $t $tau 1e-12]
+} -result {1 1}
+
+# WORST ERROR
+
+test worst-first {the larger error wins when it comes second} -body {
+    lassign [fit::worst {{-40 1.2300} {27 1.2300} {125 1.2300}} {{-40 1.2303} {27 1.2308} {125 1.2300}}] worst at
+    list [near $worst 0.8e-3 1e-9] $at
+} -result {1 27}
+
+test worst-second {the larger error wins when it comes first, and its sign does not matter} -body {
+    lassign [fit::worst {{-40 1.2300} {27 1.2300} {125 1.2300}} {{-40 1.2292} {27 1.2303} {125 1.2300}}] worst at
+    list [near $worst 0.8e-3 1e-9] $at
+} -result {1 -40}
+
+test worst-mismatch {points at different temperatures are not compared} -body {
+    fit::worst {{-40 1.23} {27 1.23}} {{-40 1.23} {35 1.23}}
+} -returnCodes error -match glob -result {comparison: model at 27*}
+
+test worst-count {a missing point is an error, not a smaller worst} -body {
+    fit::worst {{-40 1.23} {27 1.23}} {{-40 1.23}}
+} -returnCodes error -match glob -result {comparison: 2 model points against 1}
+
+# SIMULATION OUTPUT
+
+test table-good {a wrdata table is read} -body {
+    llength [fit::read_table [file join $cases generator_good] 3]
+} -result 2
+
+test table-missing {a missing table is an error} -body {
+    fit::read_table [file join $cases no_such_file] 3
+} -returnCodes error -match glob -result {no simulation output *}
+
+test table-nan {a NaN in a table is an error} -body {
+    fit::read_table [file join $cases generator_nan] 3
+} -returnCodes error -match glob -result {*not a number: nan}
+
+test table-short {a short row is an error} -body {
+    fit::read_table [file join $cases generator_short] 3
+} -returnCodes error -match glob -result {*line 2: 2 fields, 3 expected}
+
+test table-empty {an empty table is an error} -body {
+    fit::read_table [file join $cases generator_empty] 3
+} -returnCodes error -match glob -result {*holds no points}
+
+test log-good {echoed rows are read} -body {
+    llength [fit::log_rows [file join $cases stack_good.log] stack 11]
+} -result 2
+
+test log-interleaved {a row cut by a note is an error} -body {
+    fit::log_rows [file join $cases stack_interleaved.log] stack 11
+} -returnCodes error -match glob -result {*stack row with 8 fields, 11 expected*}
+
+test log-norows {a log without rows is an error} -body {
+    fit::log_rows [file join $cases stack_norows.log] stack 11
+} -returnCodes error -match glob -result {*no stack rows}
+
+test log-missing {a missing log is an error} -body {
+    fit::log_rows [file join $cases no_such.log] stack 11
+} -returnCodes error -match glob -result {no simulation log *}
+
+test driver-environment {the bench stops with an error outside signoff} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    set status [catch {exec tclsh [file join $root scripts model.tcl] 2>@1} output]
+    array set ::env $saved
+    list $status [string match "*SIGNOFF_HEADER is not set*" $output]
+} -result {1 1}
+
+cleanupTests
