@@ -154,6 +154,18 @@ XCG G G C VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * short thin diode, tracks the XGD threshold
 XCN C C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* GATE SURGE FILTER
+* In low power the start-up kick is as strong as at full rate, but the OTA tail that pulls PB
+* back carries a quarter of the current. PB overshoots until every unit carries several times
+* its running current, and the 32 gate feeds drive G to 1.81 V at ss, -40 C. A capacitor from
+* G to XA slows G through that surge. XA settles with the first current and lifts G with it, so
+* start-up is hardly slower. A 6.4 pF capacitor from G to VSS instead held G back and made
+* full-rate start-up at 2.7 V, -40 C exceed 300 us.
+* three 3.2 pF plates, 9.6 pF
+XCGA1 G XA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCGA2 G XA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCGA3 G XA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
 * TRIODE SCCT
 * full-rate degeneration, three units, sets I_B
 XR1a S G R1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8.8 ad=0.145 as=0.145 pd=1.58 ps=1.58
