@@ -15,8 +15,10 @@ VMODEW modew 0 0
 * sweep's first point in low power fails to the off state. Operating points in 15 C steps
 * outward from 27 C, each started from the last, hold the running state at 1e-4 and agree with
 * 1e-5 to 10 uV where both converge. Every step changes either the temperature at full rate or
-* the mode, so that each low-power point starts from full rate at its own temperature.
-.option klu reltol=1e-4
+* the mode, so that each low-power point starts from full rate at its own temperature. The gate
+* filter of the generator couples G to XA, and the low-power point at -25 C then needs more
+* than the default 100 iterations.
+.option klu reltol=1e-4 itl1=500
 
 .control
 set num_threads=1
