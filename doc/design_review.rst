@@ -133,12 +133,11 @@ The table keeps each finding, the change made to the plan and what covers it now
        5.5 V drives all 32 into the triode gate G during the kick, and G reached 1.81 V above
        VSS at ss and -40 C (startup bench with lp = 1), over the 1.8 V limit of nfet_01v8.
      - major
-     - Not fixed. Holding the extra feeds off until the start-up timer reports current (a
-       switch gated by BENA_B) brought G to 1.76 V, but 8 of 30 mismatch samples then fell
-       into a dead low-power state in the trim bench's DC sweeps, so it was taken out. A gate
-       diode made four times longer in low power, in place of the extra feeds, is the next try.
-     - Project row scct_stress_low (startup bench at 5.5 V in low power, both ramps), unmet
-       and listed in signoff/pending.
+     - Fixed at the third attempt by 9.6 pF from G to XA, branch A's diode node, which follows
+       its running voltage from the first current of the kick. G then peaks at 1.59 V at ss,
+       -40 C. Holding the extra feeds off until RUN left 8 of 30 mismatch samples in a dead
+       low-power state, and a longer low-power gate diode moved the mode step to 7.1 mV.
+     - Project row scct_stress_low (startup bench at 5.5 V in low power, both ramps).
    * - 17
      - A change from full rate to low power at 5.5 V puts 32 feeds of the full-rate I_B into G
        for a few microseconds. Worked by hand with single-device operating points, G peaks at
@@ -161,3 +160,58 @@ The table keeps each finding, the change made to the plan and what covers it now
      - minor
      - None yet. A 7 to 10% longer low-power triode extension would restore the ratio of 4.
      - Row iq_low.
+   * - 20
+     - The gate filter of finding 16 is a new path in the generator, so it was reviewed on its
+       own. After EN returns at ss, -40 C and 5.5 V in low power, G reaches 1.58 V (1.74 V
+       without the filter), and 1.43 V after a dip to 1.0 V, in a single review run on the
+       schematic core. Neither event is measured in low power, and the events bench reads G only
+       through the MODE changes.
+     - minor
+     - None to the circuit. The margin to 1.8 V is 0.2 V in that run.
+     - Not covered by a row. The events bench would need its EN and dip events in low power and
+       a peak of G over the whole run.
+   * - 21
+     - ss_cold runs the MIM at its high corner (2.23 fF/um2), which favours the gate filter. At
+       its low corner (1.78 fF/um2) the filter is about 20% smaller, and G in the low-power
+       start-up at 5.5 V is estimated at 1.63 to 1.66 V.
+     - minor
+     - None.
+     - Not covered. The crossing with low capacitance (ss_rc_low) runs at 2.7 V only.
+   * - 22
+     - Above the filter's pole (the gate diode's gm over 9.6 pF, about 50 kHz) G is held to XA,
+       which removes the gate path's cancellation of the degeneration and raises the loop gain by
+       up to 5.5 dB near crossover. The generator's phase margin fell from 63 to 79 degrees to 60
+       to 73 degrees. A gain shelf could cross 0 dB more than once, and the loop bench reads only
+       the first crossing and gives no gain margin.
+     - minor
+     - None.
+     - Row bias_pm at the three corners. The crossing corners were not rerun with the filter.
+   * - 23
+     - Above the same pole the gate feeds' current reaches DA through the filter, so fast surges
+       in low power see about a third less restoring signal, and the 32 feeds' noise reaches the
+       OTA's input at the top of the noise band.
+     - minor
+     - None.
+     - Recovery rows (events bench). Noise in low power is not covered, the noise bench runs at
+       full rate only.
+   * - 24
+     - With EN low, XOFFG pulls G down and the filter pulls XA to -0.27 V (low power) or
+       -0.19 V (full rate) at ss and -40 C, where nothing discharges it within the 100 us. The
+       XNA drain junctions are then forward biased and the filter keeps about 0.22 V, which adds
+       to G's jump on re-enable.
+     - minor
+     - None.
+     - Not covered. Finding 20 includes its effect on G.
+   * - 25
+     - The filter's terminal order matters once the generator is drawn. The top plate must be G,
+       with the bottom plate (metal 3) on the low-impedance XA, and no route may run over the top
+       plates.
+     - minor
+     - Netlist order is top plate on G. To keep when blora_bias is drawn.
+     - LVS of the generator, when it is drawn.
+   * - 26
+     - The filter takes 4,800 um2 of MIM, and the generator now holds 22.4 pF of MIM, about
+       11,000 um2.
+     - minor
+     - None. The plates can lie over the generator's devices.
+     - Area estimate in the datasheet.
