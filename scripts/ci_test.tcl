@@ -52,13 +52,13 @@ foreach config $configs {
 
 # PENDING
 puts "== signoff/pending"
+set pending ""
 if {[file readable signoff/pending]} {
     set handle [open signoff/pending]
-    puts [string trimright [read $handle]]
+    set pending [string trimright [read $handle]]
     close $handle
-} else {
-    puts "(none)"
 }
+puts [expr {$pending eq "" ? "(none)" : $pending}]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

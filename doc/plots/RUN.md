@@ -2,13 +2,11 @@
 
 The plots of the datasheet were drawn from these runs.
 
-- commit 9c435374ed508199e473d1b5cde1852febfbded3 (Fri Dec 25 05:27:09 2026 +0000)
-- run 2026-12-25 05:27 UTC
-- config build/h2/plots.toml, blora_core from build/frozen/blora_core.gds (md5 67bf647b4686117852db1a4767216ded)
-- runs: signoff sim build/h2/plots.toml BENCH --corner CORNER SETTINGS --samples 0 -j 1, for every line of doc/plots/*.run
-- uncommitted: ?? benches/model/
-- uncommitted at the end: ?? benches/model/
-- plots: `tclsh doc/plots/draw.tcl build/h2/plots/runs doc`
+- commit b1abd6df88173c6d42e28ddb189e1c233877c4b0 (Fri Dec 25 07:25:11 2026 +0000)
+- run 2026-12-25 07:25 UTC
+- config benches/plots.toml, blora_core from build/gds/blora_core.gds (md5 53d58ddb71f9384db00f5b952f0a3e68)
+- runs: signoff sim benches/plots.toml BENCH --corner CORNER SETTINGS --samples 0 -j 1, for every line of doc/plots/*.run
+- plots: `tclsh doc/plots/draw.tcl build/plots/runs doc`
 
 | plot | script | bench and corner |
 |---|---|---|

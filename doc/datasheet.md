@@ -1,0 +1,234 @@
+# BLORA voltage reference
+
+BLORA is a resistorless, buffered 1.23 V reference for the sensor-interface ADC of an automotive SKY130 chip. It adds the emitter-base voltage of one vertical PNP (pnp_05v5) to the PTAT drops of five stacked self-cascode composite transistors (SCCTs) of nfet_01v8 in weak inversion. A self-biased current generator sets every current in the IP, a capacitor-released start-up kicks it, and a two-stage Miller buffer drives VREF into the ADC's 100 pF. Seven trim levels set the temperature coefficient, and a low-power mode divides every current by four while keeping VREF within a millivolt.
+
+- 1.230 V at the default level, tt, 27 C
+- TC after trim 18 to 24 ppm/C at full rate over -40 to 125 C at every corner, 20 to 25 ppm/C over 30 mismatch samples
+- 26.3 uA at full rate, 7.7 uA in low power (3.3 V, tt)
+- PSRR 48 dB at 1 kHz, 45 uVrms of noise from 10 Hz to 100 kHz
+- no resistor, no external component except the ADC's load
+
+## Block diagram
+
+```
+ VDD ─┬───────────────┬────────────────────────────┬──────────────────────┐
+      │               │                            │                      │
+ blora_ctrl     blora_startup ──kick──► blora_bias ◄──► blora_ota         │
+ EN MODE TRIM         │  (cap-released)     │ PB (PMOS gate line)         │
+      │               │                     ▼                             │
+      └─ ENA LP TB ───┴──────────► blora_core: mirror array, trim and     │
+                                  mode units, 5 SCCTs in an isolated      │
+                                  p-well, Q1 ──► VCORE ──► blora_buffer ──► VREF (100 pF)
+```
+
+The generator's current I_B (100 nA at tt and 27 C) is mirrored by W = 2 um, L = 4 um PMOS units on PB. Q1 carries 39 units. Each SCCT stage adds UT ln(1 + r), where r is its size ratio times its current ratio, and five stages with ln(1 + r) near 4.3 cancel the PNP's drift. The trim units feed stage 3, and low power steers two units of stage 4 and six of stage 5 into their middle nodes.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 2.7 to 5.5 V |
+| VSS | supply | ground, also Q1's collector |
+| EN | in | high runs the reference, low turns every current off and pulls VREF to VSS |
+| MODE | in | low for full rate, high for low power |
+| TRIM0 to TRIM5 | in | thermometer code, the number of high lines (0 to 6) is the level, default 000011 (level 2) |
+| VREF | out | buffered reference |
+
+EN, MODE and TRIM are static CMOS levels of VDD. Any TRIM pattern is legal, because the six trim units are equal and only their number counts.
+
+## Operating conditions
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| supply VDD | 2.7 | 5.5 | V |
+| junction temperature | -40 | 125 | C |
+| load on VREF | | 100 | pF |
+| DC load current on VREF | | 0 | A |
+| source impedance of the control pins | | 1 | kohm |
+
+## Electrical characteristics
+
+Minimum and maximum are taken over the three corners of the specification: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistance and capacitance) and ff_hot (ff, 5.5 V, 125 C, low resistance and capacitance). Typical is tt. Where a row fixes its own supply, temperature, mode or ramp, the worst value over those settings is given. The default level is 2 and the load is 100 pF.
+
+The source column says what was simulated:
+- extracted: the whole reference in ngspice, with blora_core from its extracted layout and the other five blocks from their schematics with junction areas and estimated wire loads;
+- schematic: every block from its schematic;
+- model: the real-number model in Icarus, fitted at that corner.
+
+Run A is the CI run of commit b1abd6d (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/blora.toml`, 2026-12-25, SIGNOFF PASS). Run B is `make plots` of the same commit, whose runs are listed in `doc/plots/RUN.md`.
+
+| parameter | conditions | min | typ | max | unit | source, run |
+|---|---|---|---|---|---|---|
+| VREF | default level, after start-up | 1.215 | 1.230 | 1.239 | V | extracted, A |
+| TC, full rate | best level (2 at tt and ff_hot, 1 at ss_cold), box method, -40 to 125 C | 17.9 | 24.1 | 24.1 | ppm/C | extracted, A |
+| TC, low power | at the full-rate level | 22.3 | 22.3 | 37.5 | ppm/C | extracted, A |
+| TC under mismatch | 30 fixed-seed samples at tt, best level each | 19.9 | | 25.4 | ppm/C | extracted, A |
+| samples within 80 ppm/C | same 30 samples | | 30 of 30 | | | extracted, A |
+| VREF step between modes | default level, the corner's temperature | 0.08 | 0.59 | 0.59 | mV | extracted, A |
+| line regulation | 2.7 to 5.5 V at 27 C, full rate | 0.39 | 0.42 | 0.47 | mV/V | extracted, A |
+| PSRR at 1 kHz | full rate | 47.7 | 48.5 | 48.5 | dB | extracted, A |
+| PSRR at 1 kHz | low power, tt only | | 36.9 | | dB | extracted, B |
+| supply current, full rate | 3.3 V, tt only | | 26.3 | | uA | extracted, A |
+| supply current, low power | 3.3 V, tt only | | 7.67 | | uA | extracted, A |
+| supply current, full rate, at the corner's supply | tb bench after start-up | 22.8 | 26.3 | 27.1 | uA | extracted, A |
+| generator current I_B, full rate / low power | the corner's supply and temperature | 82.9 / 24.8 | 100.2 / 26.8 | 106.6 / 27.5 | nA | extracted, A |
+| I_B spread, sigma/mean | 30 samples at tt, 2.7 V, full rate / low power | | 0.059 / 0.070 | | | extracted, A |
+| I_B change over supply | 2.7 to 5.5 V, both modes | 1.06 | 1.06 | 2.10 | % | extracted, A |
+| start-up, VCORE within 1% | from the end of a 10 us ramp to the corner's supply; a 1 ms ramp gives 0 | 37.3 | 118.5 | 205.7 | us | extracted, A |
+| settling, VREF within 0.5% | from the start of a 10 us ramp to 2.7 V, full rate | 171.9 | 209.7 | 235.2 | us | extracted, A |
+| recovery after EN low for 100 us | VREF within 0.5% | 51.6 | 130.9 | 224.5 | us | extracted, A |
+| recovery after a MODE change | worst direction, within 0.5% | 10.8 | 15.5 | 25.1 | us | extracted, A |
+| recovery after a dip to 1.0 V for 200 us | EN high, within 0.5% | 27.0 | 49.0 | 93.9 | us | extracted, A |
+| VREF with EN low | | | 0.03 | 0.54 | uV | extracted, A |
+| buffer phase margin | into 100 pF, worse mode | 51.3 | 55.1 | 59.1 | deg | extracted, A |
+| generator loop phase margin | worse mode | 59.4 | 68.5 | 72.6 | deg | extracted, A |
+| output noise | 10 Hz to 100 kHz, full rate, from .noise, tt only | | 44.5 | | uVrms | extracted, A |
+| largest nfet_01v8 terminal pair, start-up at 5.5 V | full rate, 10 us and 1 ms ramps | 1.12 | 1.24 | 1.43 | V | extracted, A |
+| the same in low power | | 1.37 | 1.48 | 1.59 | V | extracted, A |
+| generator's triode gate through MODE changes | 5.5 V | 1.25 | 1.34 | 1.37 | V | extracted, A |
+| smallest up-device VDS/UT | -40 to 125 C, both modes, every level | 5.82 | 6.33 | 6.83 | | extracted, A |
+| model against transistors, full rate | largest error over -40 to 125 C at the model's chosen level | 0.11 | 0.14 | 0.24 | mV | model and extracted, A |
+| model against transistors, low power | same | 0.20 | 0.20 | 0.53 | mV | model and extracted, A |
+| start-up after EN, VREF within 0.5% | default level, the corner's supply | 54 | 138 | 231 | us | model, A |
+
+## Typical curves
+
+All curves are at tt from run B. The core is simulated from its extraction.
+
+![VREF over temperature at every level, full rate](plot_vref_trim_full.png)
+
+![VREF over temperature at every level, low power](plot_vref_trim_low.png)
+
+VREF turns up by about 2 mV from 110 to 125 C in low power at every level. The generator's current turns up there too, by 1.7% at tt, which accounts for about 0.5 mV of it through Q1. The rest was not traced.
+
+![PSRR against frequency](plot_psrr.png)
+
+PSRR at 1 kHz is 48.5 dB at full rate and 36.9 dB in low power. The specification's 40 dB applies at full rate only. The rejection falls to its minimum of about -1 dB near 95 kHz in low power and 330 kHz at full rate, where supply ripple reaches VREF unattenuated, and rises again above as the 100 pF load takes over.
+
+![Start-up after a 10 us supply ramp](plot_startup.png)
+
+![Output noise density](plot_noise.png)
+
+## Trim
+
+TRIM sets how many of the six switched units of stage 3 feed its up device. Fewer units raise the stage's current ratio and so the PTAT slope of VREF. The level is the number of high TRIM lines. Level 2 (000011) is the default and gives the smallest TC at tt and ff_hot, level 1 at ss_cold.
+
+Each step up lowers VREF, by 19 mV from level 0 to 1 and by 3.5 mV from level 5 to 6 at tt, and makes the curve more CTAT. The change of VREF from 27 to 125 C moves by 6.5 mV from level 0 to 1 and by 1.1 mV from level 5 to 6. A part's level can therefore be chosen from VREF at two temperatures at the default level, with the tables below giving what each other level does at each corner. A production trim procedure is not part of this release.
+
+The tables below are `doc/trim_table.md`, which `make plots` writes with `doc/plots/trim_table.tcl` from run B. Full-rate figures and the low-power VREF at 27 C and TC come from the trim bench (an operating point every 15 C), and the low-power VREF at -40 and 125 C from the plot bench that solves an operating point every 5 C.
+
+### tt
+
+| level | full rate, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) | low power, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 1.2513 | 1.2595 | 1.2646 | 63.9 | 1.2479 | 1.2584 | 1.2704 | 108.4 |
+| 1 | 1.2365 | 1.2407 | 1.2393 | 25.7 | 1.2333 | 1.2399 | 1.2435 | 49.7 |
+| 2 | 1.2281 | 1.2301 | 1.2253 | 24.1 | 1.2252 | 1.2295 | 1.2291 | 22.3 |
+| 3 | 1.2225 | 1.2229 | 1.2159 | 35.3 | 1.2196 | 1.2225 | 1.2195 | 22.3 |
+| 4 | 1.2182 | 1.2176 | 1.2088 | 46.9 | 1.2155 | 1.2172 | 1.2124 | 29.9 |
+| 5 | 1.2149 | 1.2134 | 1.2033 | 58.1 | 1.2123 | 1.2131 | 1.2069 | 36.5 |
+| 6 | 1.2122 | 1.2100 | 1.1988 | 67.2 | 1.2096 | 1.2098 | 1.2025 | 42.3 |
+
+The best full-rate level at tt is level 2.
+
+### ss_cold
+
+| level | full rate, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) | low power, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 1.2381 | 1.2452 | 1.2491 | 53.4 | 1.2380 | 1.2473 | 1.2581 | 97.5 |
+| 1 | 1.2233 | 1.2265 | 1.2238 | 17.9 | 1.2235 | 1.2289 | 1.2311 | 37.5 |
+| 2 | 1.2150 | 1.2160 | 1.2099 | 30.6 | 1.2154 | 1.2185 | 1.2170 | 19.3 |
+| 3 | 1.2094 | 1.2088 | 1.2004 | 45.1 | 1.2098 | 1.2114 | 1.2071 | 29.6 |
+| 4 | 1.2051 | 1.2035 | 1.1933 | 59.6 | 1.2057 | 1.2062 | 1.2000 | 38.5 |
+| 5 | 1.2018 | 1.1993 | 1.1878 | 70.9 | 1.2025 | 1.2021 | 1.1945 | 46.2 |
+| 6 | 1.1991 | 1.1959 | 1.1833 | 80.2 | 1.1998 | 1.1987 | 1.1900 | 53.2 |
+
+The best full-rate level at ss_cold is level 1.
+
+### ff_hot
+
+| level | full rate, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) | low power, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 1.2641 | 1.2730 | 1.2783 | 67.5 | 1.2571 | 1.2683 | 1.2802 | 110.2 |
+| 1 | 1.2493 | 1.2543 | 1.2532 | 30.5 | 1.2426 | 1.2499 | 1.2537 | 52.9 |
+| 2 | 1.2410 | 1.2437 | 1.2393 | 22.9 | 1.2345 | 1.2396 | 1.2393 | 26.4 |
+| 3 | 1.2353 | 1.2366 | 1.2299 | 32.7 | 1.2290 | 1.2326 | 1.2304 | 21.3 |
+| 4 | 1.2310 | 1.2312 | 1.2229 | 41.6 | 1.2249 | 1.2273 | 1.2231 | 28.3 |
+| 5 | 1.2277 | 1.2270 | 1.2174 | 51.2 | 1.2216 | 1.2232 | 1.2174 | 34.3 |
+| 6 | 1.2250 | 1.2236 | 1.2129 | 60.1 | 1.2190 | 1.2199 | 1.2129 | 39.8 |
+
+The best full-rate level at ff_hot is level 2.
+
+## Model
+
+`model/blora.sv` is a real-number SystemVerilog model of the whole IP. It computes VREF from the equation of the core:
+
+VREF = VEB(39 I_unit, T) + sum over k of V_k + V_OS
+
+- VEB = NF UT ln(I/IS0) - XTI UT ln(T/T0) + EG (1 - T/T0), at the current of the 39 mirror units that return through Q1.
+- I_unit(T, VDD) is the generator's unit current, a fitted quintic of ln I against temperature with a supply coefficient.
+- V_k = w_k UT ln(1 + r_k) + the stage's departure from the weak-inversion law. r_k is the drawn size ratio times the unit ratio I_down/I_up, counted from TRIM (stage 3) and MODE (stages 4 and 5) exactly as the mirror is wired. The departure is a cubic in temperature, a term in UT ln(I_unit) for the inversion level, and for stages 3 to 5 the terms that the level moves.
+- V_OS is the buffer's offset against temperature and supply.
+
+EN low gives 0 V. After EN rises, VREF stays at 0 for the fitted start-up delay and then settles with the start-up time constant, and after a MODE change it settles with the time constant of the new mode. Below 2.0 V of supply the model is off.
+
+The model bench in `signoff/blora.toml` fits every parameter at the corner it runs, from block simulations of the drawn core's own devices: the generator's current and gate voltage, Q1 alone, the SCCT stack fed by mirror units wired as the architecture says at every level and mode, the buffer alone, and one transient of the whole reference for the time constants. It then runs the model in Icarus, chooses the level of the smallest full-rate TC, and compares the model with the whole reference in transistors at that level over -40 to 125 C.
+
+| corner | chosen level | model TC, full rate (ppm/C) | transistors TC, full rate (ppm/C) | largest error, full rate (mV) | largest error, low power (mV) | start-up delay / time constant (us) | mode time constant, to low / to full (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 2 | 24.3 | 24.1 | 0.14 | 0.20 | 124.4 / 2.5 | 2.7 / 8.7 |
+| ss_cold | 1 | 18.8 | 17.9 | 0.11 | 0.53 | 213.6 / 3.3 | 2.8 / 8.3 |
+| ff_hot | 2 | 23.4 | 22.9 | 0.24 | 0.20 | 43.5 / 2.0 | 3.0 / 9.4 |
+
+These figures are from run A. The limit is 1.5 mV in each mode at every corner. The largest error is in low power at ss_cold and 125 C, on the upturn of VREF above 110 C. The planted fault of the model bench returns the off trim units into S3 instead of S2, in both the schematic and the layout of the core, so that LVS still matches. Run A caught it through the full-rate row, since stage 3 then carries 31 units at every level where the model's architecture has 24 + N.
+
+`make model CORNER=tt` runs the same bench at one corner, prints the model and the transistors at -40, 27 and 125 C in each mode, and writes the model's VREF over the whole grid of temperature (5 C steps), supply (2.7, 3.3, 4.4 and 5.5 V), level and mode to `build/model/grid_tt.txt`, with the box TC of every curve.
+
+The grids of run A's three model runs (written by `scripts/model_table.tcl` from the model bench's folders, the same script that `make model` calls) give these box TCs at 3.3 V. From 2.7 to 5.5 V the supply moves a TC by at most 2.2, 3.2 and 1.9 ppm/C at tt, ss_cold and ff_hot. Each grid is fitted at its corner's own supply (3.3, 2.7 and 5.5 V), and the other supplies rest on the model's supply coefficients of the generator's current and the buffer's offset.
+
+| level | tt, full | tt, low | ss_cold, full | ss_cold, low | ff_hot, full | ff_hot, low |
+|---|---|---|---|---|---|---|
+| 0 | 64.1 | 97.0 | 54.5 | 85.9 | 68.3 | 100.4 |
+| 1 | 26.7 | 48.2 | 19.2 | 36.4 | 31.2 | 52.2 |
+| 2 | 24.4 | 23.1 | 30.5 | 18.4 | 23.8 | 27.6 |
+| 3 | 35.8 | 21.4 | 45.5 | 28.1 | 34.0 | 20.4 |
+| 4 | 48.3 | 28.9 | 60.4 | 37.4 | 43.9 | 27.3 |
+| 5 | 60.0 | 35.9 | 72.2 | 46.0 | 54.8 | 33.4 |
+| 6 | 69.6 | 42.6 | 81.9 | 53.7 | 64.3 | 39.4 |
+
+Four curves of the grid are over their limit: level 6 at full rate at ss_cold, from 80.0 ppm/C at 5.5 V to 82.4 ppm/C at 2.7 V. Level 6 is never the best level there, so no row of the specification is missed, but a part trimmed to level 6 at ss_cold would be.
+
+## Area
+
+The drawn core measures 135 um by 109 um, 14,793 um2, by signoff's figure for `signoff/blora_core.toml` in run A. The other blocks are not drawn. Their areas below are estimates by `scripts/area_estimate.tcl` from the schematics: each MOS counts W x (L + 1 um), a gate with one contacted strip on each side, and the core's own ratio of drawn area to that sum (2.42) is applied to the other blocks. MIM capacitors can lie over a block's devices, so a block takes the larger of its device estimate and its MIM area.
+
+| block | devices (um2) | MIM (um2) | area (um2) | basis |
+|---|---|---|---|---|
+| blora_core | 6120 | 4900 | 14793 | drawn |
+| blora_bias | 3417 | 11200 | 11200 | MIM area |
+| blora_ota | 936 | 0 | 2262 | devices x 2.42 |
+| blora_startup | 113 | 64 | 273 | devices x 2.42 |
+| blora_buffer | 1741 | 5506 | 5506 | MIM area |
+| blora_ctrl | 101 | 0 | 244 | devices x 2.42 |
+| whole IP | | | 34278 | sum of the blocks, routing between them not included |
+
+The whole IP is therefore about 0.034 mm2 before the routes between blocks. The generator's 22.4 pF of MIM (on PB and in its gate filter) sets its size, and the buffer's Miller capacitor sets the buffer's.
+
+![core layout](blora_core_layout.png)
+
+The core as drawn by `layout/blora_core.tcl`, plotted by `make layout-png` from the GDS that `make layout` writes. The SCCT stack in its isolated p-well is on the left with Q1 below it, the bus columns in the middle, and the mirror array with its dummy ring and the switch row on the right. The MIM capacitor lies over the stack and the bus.
+
+## Not met, not drawn or not verified
+
+Every row of the specification is met in run A, and `signoff/pending` holds no row. These limits of the release are known:
+
+- Only blora_core is drawn. The generator, its OTA, the start-up, the buffer and the control block are simulated from their schematics with junction areas and estimated wire loads, and their areas above are estimates.
+- The p-well to deep n-well junction of the core is extracted as capacitance only, so its leakage into S0 at 125 C (a few nA against Q1's 3.9 uA) is not simulated.
+- The schematic of blora_core writes each stack device as one instance with nf, and ngspice bins it by its total width. It differs from the extracted core by about 8 mV of VCORE at ss_cold and ff_hot. The figures here are from the extraction.
+- Low-power PSRR at 1 kHz is 36.9 dB at tt (run B). The specification sets 40 dB at full rate only.
+- In low power VREF turns up by about 2 mV from 110 to 125 C at every level.
+- Low-power supply current is 7.67 uA against 8 uA at tt, because the generator's current ratio between the modes is 3.74 rather than 4.
+- The crossings of the specification's ranges (doc/crossings.md) were last run before the generator's gate filter, and the whole reference's trim bench at the crossing corners before the generator rework.
+- The review of the gate filter left these cases without a bench: the gate's peak after EN and after a supply dip in low power (1.58 V in a single review run at ss, -40 C, 5.5 V), the low-power start-up stress with the MIM at its low corner, the generator's loop at the crossing corners, and output noise in low power.
+- The model is off below 2.0 V of supply and takes its supply dependence from the generator's current and the buffer's offset alone. Its grid at other supplies than the fitted one is not compared with transistors.
+- A production trim procedure and second-order curvature correction are later work.
