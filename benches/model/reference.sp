@@ -10,14 +10,11 @@ VSUP vdds 0 {vdd}
 VENW enw 0 1
 VMODEW modew 0 0
 .option num_threads=1
-* As in the trim bench, the extracted core needs gmin stepping at most points. With the default
-* tolerance a point of a DC sweep can land a millivolt off the curve, and at a tighter one the
-* sweep's first point in low power fails to the off state. Operating points in 15 C steps
-* outward from 27 C, each started from the last, hold the running state at 1e-4 and agree with
-* 1e-5 to 10 uV where both converge. Every step changes either the temperature at full rate or
-* the mode, so that each low-power point starts from full rate at its own temperature. The gate
-* filter of the generator couples G to XA, and the low-power point at -25 C then needs more
-* than the default 100 iterations.
+* As in the trim bench, a DC sweep over temperature puts a point near 80 C off the curve, and at
+* a tighter tolerance its first low-power point falls to the off state. Each temperature is an
+* operating point of its own at reltol 1e-4, which agrees with 1e-5 to 10 uV where both converge.
+* Since the generator's gate filter, the low-power point at -25 C needs more than the default
+* 100 iterations.
 .option klu reltol=1e-4 itl1=500
 
 .control

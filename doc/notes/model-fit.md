@@ -6,7 +6,7 @@ The model bench (`scripts/model.tcl`, decks in `benches/model/`) fits the real-n
 
 The whole reference's `dc temp` sweep put the 80 C point 0.8 mV (full rate) and 2.2 mV (low power) above a smooth curve, while VCORE stayed smooth. An operating point at 80 C alone lay on the curve. The default tolerance (reltol 1e-3, about 1.2 mV at VREF) lets the buffer's output settle anywhere in that band once gmin stepping has been needed, and on the extracted core almost every point needs it.
 
-A tighter tolerance (1e-5) in the sweep removed the glitch but made the first low-power point fail to the off state. The comparison deck now solves one operating point per temperature at reltol 1e-4, in 15 C steps outward from 27 C, each started from the last, and alternates full rate and low power at each temperature. These points agree with reltol 1e-5 to 10 uV where both converge. The same glitch sits in the trim bench's sweeps, which the trim bench's own note takes up.
+A tighter tolerance (1e-5) in the sweep removed the glitch but made the first low-power point fail to the off state. The comparison deck now solves one operating point per temperature at reltol 1e-4, on the same 15 C grid plus 27 C. These points agree with reltol 1e-5 to 10 uV where both converge. The same glitch sits in the trim bench's sweeps, and the note on the DC sweep tolerance takes it up.
 
 ## Stage departures
 
