@@ -161,7 +161,7 @@ XCN C C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * G to XA slows G through that surge. XA settles with the first current and lifts G with it, so
 * start-up is hardly slower. A 6.4 pF capacitor from G to VSS instead held G back and made
 * full-rate start-up at 2.7 V, -40 C exceed 300 us.
-* three 3.2 pF plates, 9.6 pF
+* three 3.2 pF plates, 9.6 pF; two left G at 1.74 V in the worst of 30 mismatch samples
 XCGA1 G XA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCGA2 G XA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCGA3 G XA sky130_fd_pr__cap_mim_m3_1 w=40 l=40

@@ -80,9 +80,11 @@ module tb_blora;
         if (grid)
             foreach (supplies[s])
                 for (int low = 0; low <= 1; low++)
-                    for (int level = 0; level <= 6; level++)
+                    for (int level = 0; level <= 6; level++) begin
                         for (real celsius = -40.0; celsius <= 125.0; celsius += 5.0)
                             point("grid", supplies[s], celsius, low, level);
+                        point("grid", supplies[s], 27.0, low, level);  // reference of the box TC
+                    end
         $finish;
     end
 

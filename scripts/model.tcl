@@ -4,14 +4,13 @@
 set root [pwd]
 source [file join $root scripts model_fit.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)]} { puts stderr "model: $name is not set"; exit 2 }
 }
 set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set work $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set corner $env(SIGNOFF_CORNER)
 cd $work
 
 set modes {0 1}
@@ -22,10 +21,7 @@ set mode_name {0 full 1 low}
 # ngspice error stops the bench.
 proc simulate {template deck tokens} {
     global root
-    set handle [open [file join $root benches model $template]]
-    set text [read $handle]
-    close $handle
-    set text [string map $tokens $text]
+    set text [string map $tokens [fit::read_text [file join $root benches model $template]]]
     if {[regexp {@[A-Z_]+@} $text token]} { error "$template: $token left unfilled" }
     set handle [open $deck w]
     puts -nonewline $handle $text
@@ -37,10 +33,7 @@ proc simulate {template deck tokens} {
         error "ngspice $deck failed: $message (see $log)"
     }
     foreach file [list $log $notes] {
-        set handle [open $file]
-        set text [read $handle]
-        close $handle
-        foreach line [split $text \n] {
+        foreach line [split [fit::read_text $file] \n] {
             if {[regexp -nocase {error|fatal|singular matrix|timestep too small|no convergence} $line]} {
                 error "ngspice $deck: $line"
             }
@@ -56,9 +49,7 @@ proc check_running {name values floor} {
 # The drawn core's own devices, taken from its extracted netlist
 proc core_devices {pattern} {
     global netlist
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
+    set text [fit::read_text $netlist]
     set start [string first "\n.subckt blora_core " [string tolower "\n$text"]]
     if {$start < 0} { error "no blora_core in $netlist" }
     set body [string range $text $start end]
@@ -245,15 +236,12 @@ if {[catch {
 
     # TRANSISTORS
     simulate reference.sp reference.sp [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @VDD@ $vdd @LEVEL@ $chosen]
-    # 27 C is solved twice in each mode, once on the way down and once on the way up. A mode
-    # with a point out of the running state gives no figure, and its row fails unmeasured.
+    # A mode with a point out of the running state gives no figure, and its row fails unmeasured.
     set reference {}
     foreach row [fit::log_rows reference.log reference 3] {
         lassign $row low t volts
         set key [list $low [expr {double($t)}]]
-        if {[dict exists $reference $key] && abs([dict get $reference $key] - $volts) > 1e-4} {
-            error "reference: two operating points at $t C, mode $low, differ by over 0.1 mV"
-        }
+        if {[dict exists $reference $key]} { error "reference: two operating points at $t C, mode $low" }
         dict set reference $key $volts
     }
     # COMPARISON

@@ -4,13 +4,18 @@ namespace eval fit {
 }
 
 # SIMULATION OUTPUT
+proc fit::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # A wrdata file: one row a point, COLUMNS numbers a row. A missing, empty, short or
 # non-numeric file is an error, never an empty fit.
 proc fit::read_table {path columns} {
     if {![file readable $path]} { error "no simulation output $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -39,9 +44,7 @@ proc fit::column {rows index} {
 # Rows that a deck echoed into its log as "TAG field...", each with COLUMNS numbers
 proc fit::log_rows {log tag columns} {
     if {![file readable $log]} { error "no simulation log $log" }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [read_text $log]
     set rows {}
     foreach line [split $text \n] {
         if {[catch {lindex $line 0} first] || $first ne $tag} { continue }
@@ -288,12 +291,13 @@ proc fit::worst {model transistors} {
     return [list $worst $at]
 }
 
-# Box temperature coefficient in ppm/C of {temp volts} pairs
+# Box temperature coefficient in ppm/C of {temp volts} pairs, against VREF at 27 C
 proc fit::box_tc {points} {
     set temps [lmap p $points { lindex $p 0 }]
     set volts [lmap p $points { lindex $p 1 }]
     set span [expr {[tcl::mathfunc::max {*}$temps] - [tcl::mathfunc::min {*}$temps]}]
-    set middle [lindex $volts [expr {[llength $volts] / 2}]]
-    foreach p $points { if {abs([lindex $p 0] - 27.0) < 1e-6} { set middle [lindex $p 1] } }
+    set at27 [lsearch -exact -real -index 0 $points 27.0]
+    if {$at27 < 0} { error "box TC: no point at 27 C" }
+    set middle [lindex $points $at27 1]
     return [expr {([tcl::mathfunc::max {*}$volts] - [tcl::mathfunc::min {*}$volts]) / $middle / $span * 1e6}]
 }

@@ -19,9 +19,7 @@ if {[catch {
 }
 
 # MODEL AGAINST TRANSISTORS
-set handle [open $log]
-set text [read $handle]
-close $handle
+set text [fit::read_text $log]
 foreach name {chosen_level err_full_mv err_low_mv} {
     if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
         puts stderr "model table: no $name in $log"

@@ -131,6 +131,14 @@ test worst-count {a missing point is an error, not a smaller worst} -body {
     fit::worst {{-40 1.23} {27 1.23}} {{-40 1.23}}
 } -returnCodes error -match glob -result {comparison: 2 model points against 1}
 
+test box-tc {box TC over the span against VREF at 27 C, written with decimals} -body {
+    near [fit::box_tc {{-40.00 1.2000} {27.00 1.2010} {125.00 1.2005}}] [expr {0.001 / 1.201 / 165 * 1e6}] 1e-9
+} -result 1
+
+test box-tc-no27 {a curve without 27 C has no box TC} -body {
+    fit::box_tc {{-40 1.2} {125 1.2}}
+} -returnCodes error -result {box TC: no point at 27 C}
+
 # SIMULATION OUTPUT
 
 test table-good {a wrdata table is read} -body {

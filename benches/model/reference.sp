@@ -19,7 +19,7 @@ VMODEW modew 0 0
 
 .control
 set num_threads=1
-foreach t 27 20 5 -10 -25 -40 27 35 50 65 80 95 110 125
+foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   option temp = $t
   alter VMODEW dc = 0
   op
@@ -35,8 +35,6 @@ foreach t 27 20 5 -10 -25 -40 27 35 50 65 80 95 110 125
   else
     echo "reference 1 $t $&v(vref)"
   end
-  alter VMODEW dc = 0
-  op
 end
 .endc
 .end
