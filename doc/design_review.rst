@@ -135,8 +135,9 @@ The table keeps each finding, the change made to the plan and what covers it now
      - major
      - Fixed at the third attempt by 9.6 pF from G to XA, branch A's diode node, which follows
        its running voltage from the first current of the kick. G then peaks at 1.59 V at ss,
-       -40 C. Holding the extra feeds off until RUN left 8 of 30 mismatch samples in a dead
-       low-power state, and a longer low-power gate diode moved the mode step to 7.1 mV.
+       -40 C in the CI run of b1abd6d. Holding the extra feeds off until RUN left 8 of 30
+       mismatch samples in a dead low-power state, and a longer low-power gate diode moved the
+       mode step to 7.1 mV.
      - Project row scct_stress_low (startup bench at 5.5 V in low power, both ramps).
    * - 17
      - A change from full rate to low power at 5.5 V puts 32 feeds of the full-rate I_B into G

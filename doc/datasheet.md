@@ -182,21 +182,21 @@ The model bench in `signoff/blora.toml` fits every parameter at the corner it ru
 
 These figures are from run A. The limit is 1.5 mV in each mode at every corner. The largest error is in low power at ss_cold and 125 C, on the upturn of VREF above 110 C. The planted fault of the model bench returns the off trim units into S3 instead of S2, in both the schematic and the layout of the core, so that LVS still matches. Run A caught it through the full-rate row, since stage 3 then carries 31 units at every level where the model's architecture has 24 + N.
 
-`make model CORNER=tt` runs the same bench at one corner, prints the model and the transistors at -40, 27 and 125 C in each mode, and writes the model's VREF over the whole grid of temperature (5 C steps), supply (2.7, 3.3, 4.4 and 5.5 V), level and mode to `build/model/grid_tt.txt`, with the box TC of every curve.
+`make model CORNER=tt` runs the same bench at one corner, prints the model and the transistors at -40, 27 and 125 C in each mode, and writes the model's VREF over the whole grid of temperature (5 C steps and 27 C), supply (2.7, 3.3, 4.4 and 5.5 V), level and mode to `build/model/grid_tt.txt`, with the box TC of every curve.
 
-The grids of run A's three model runs (written by `scripts/model_table.tcl` from the model bench's folders, the same script that `make model` calls) give these box TCs at 3.3 V. From 2.7 to 5.5 V the supply moves a TC by at most 2.2, 3.2 and 1.9 ppm/C at tt, ss_cold and ff_hot. Each grid is fitted at its corner's own supply (3.3, 2.7 and 5.5 V), and the other supplies rest on the model's supply coefficients of the generator's current and the buffer's offset.
+The grids of run C (`signoff sim signoff/blora.toml model --corner tt,ss_cold,ff_hot` on commit 129d014, whose model figures equal run A's; the grid files are written by `scripts/model_table.tcl`, the script that `make model` calls) give these box TCs at 3.3 V, each against VREF at 27 C. From 2.7 to 5.5 V the supply moves a TC by at most 2.2, 3.3 and 1.8 ppm/C at tt, ss_cold and ff_hot. Each grid is fitted at its corner's own supply (3.3, 2.7 and 5.5 V), and the other supplies rest on the model's supply coefficients of the generator's current and the buffer's offset.
 
 | level | tt, full | tt, low | ss_cold, full | ss_cold, low | ff_hot, full | ff_hot, low |
 |---|---|---|---|---|---|---|
-| 0 | 64.1 | 97.0 | 54.5 | 85.9 | 68.3 | 100.4 |
-| 1 | 26.7 | 48.2 | 19.2 | 36.4 | 31.2 | 52.2 |
+| 0 | 64.2 | 97.2 | 54.5 | 86.0 | 68.4 | 100.6 |
+| 1 | 26.7 | 48.2 | 19.2 | 36.4 | 31.3 | 52.2 |
 | 2 | 24.4 | 23.1 | 30.5 | 18.4 | 23.8 | 27.6 |
-| 3 | 35.8 | 21.4 | 45.5 | 28.1 | 34.0 | 20.4 |
-| 4 | 48.3 | 28.9 | 60.4 | 37.4 | 43.9 | 27.3 |
-| 5 | 60.0 | 35.9 | 72.2 | 46.0 | 54.8 | 33.4 |
-| 6 | 69.6 | 42.6 | 81.9 | 53.7 | 64.3 | 39.4 |
+| 3 | 35.8 | 21.4 | 45.5 | 28.0 | 34.0 | 20.4 |
+| 4 | 48.3 | 28.9 | 60.3 | 37.3 | 43.8 | 27.3 |
+| 5 | 60.0 | 35.9 | 72.1 | 46.0 | 54.7 | 33.4 |
+| 6 | 69.5 | 42.6 | 81.8 | 53.7 | 64.2 | 39.3 |
 
-Four curves of the grid are over their limit: level 6 at full rate at ss_cold, from 80.0 ppm/C at 5.5 V to 82.4 ppm/C at 2.7 V. Level 6 is never the best level there, so no row of the specification is missed, but a part trimmed to level 6 at ss_cold would be.
+Three curves of the grid are over their limit: level 6 at full rate at ss_cold, from 80.9 ppm/C at 4.4 V to 82.3 ppm/C at 2.7 V (80.0 at 5.5 V). Level 6 is never the best level there, so no row of the specification is missed, but a part trimmed to level 6 at ss_cold would be.
 
 ## Area
 

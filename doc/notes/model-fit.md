@@ -23,4 +23,4 @@ With ideal current sources at the architecture's unit counts, each block matched
 
 ## Result
 
-After these changes the largest error was 0.14 mV at full rate and 0.20 mV in low power at tt, 0.11 and 0.53 mV at ss_cold and 0.24 and 0.20 mV at ff_hot. The figures that CI reports are in the datasheet.
+After these changes the largest error was 0.14 mV at full rate and 0.20 mV in low power at tt, 0.11 and 0.53 mV at ss_cold and 0.24 and 0.20 mV at ff_hot, in `signoff sim` runs of the bench and again in the CI run of b1abd6d, which the datasheet quotes.
