@@ -39,11 +39,24 @@ test:
 core: layout
 	signoff run signoff/blora_core.toml
 
+# Every drawn block from its own Magic script into build/gds
+DRAWN := blora_core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
 	rm -rf build/gds
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/blora_core.tcl < /dev/null
-	test -s build/gds/blora_core.gds
+	for cell in $(DRAWN); do \
+	    $(MAGIC) layout/$$cell.tcl < /dev/null > build/gds/$$cell.log 2>&1 || { tail -20 build/gds/$$cell.log; exit 1; }; \
+	    test -s build/gds/$$cell.gds || { echo "no GDS from layout/$$cell.tcl"; exit 1; }; \
+	done
+
+# one block alone, while it is drawn
+layout-%:
+	mkdir -p build/gds
+	rm -f build/gds/$*.gds
+	$(MAGIC) layout/$*.tcl < /dev/null
+	test -s build/gds/$*.gds
 
 # views that signoff compares with their committed copies
 views: layout

@@ -41,69 +41,7 @@ set switches {
 set bus {G1 G2 S2 G3 T0 T1 T2 T3 T4 T5 G4 S4 F4 G5 F5 VCORE}
 
 # DRAWING HELPERS
-proc microns {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
-proc rect {layer x0 y0 x1 y1} {
-    box [microns [expr {min($x0, $x1)}]] [microns [expr {min($y0, $y1)}]] \
-        [microns [expr {max($x0, $x1)}]] [microns [expr {max($y0, $y1)}]]
-    paint $layer
-}
-proc hline {layer x0 x1 y} { rect $layer $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}] }
-proc vline {layer x y0 y1} { rect $layer [expr {$x - 0.16}] $y0 [expr {$x + 0.16}] $y1 }
-proc via {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-proc pin {layer x y net} {
-    box [microns $x] [microns $y] [microns $x] [microns $y]
-    label $net FreeSans 0.2um 0 0 0 c $layer
-}
-
-# Generated cells are made once for each parameter set and placed by their origin.
-set made {}
-proc cell {type x y args} {
-    global made
-    set key [list $type {*}$args]
-    if {![dict exists $made $key]} {
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$type scratch {*}$args
-        dict set made $key [instance list celldef scratch]
-        select cell scratch
-        delete
-    }
-    box 0 0 0 0
-    getcell [dict get $made $key] child 0 0 parent [microns $x] [microns $y]
-}
-
-# MOS by its first strip and the bottom of its diffusion, gate contacts on top
-proc fet {type w l nf x0 yb} {
-    set lift [expr {[string match pfet* $type] ? 0.18 : 0.155}]
-    cell $type [expr {$x0 + $nf * ($l + 0.29) / 2.0}] [expr {$yb + $w / 2.0 + $lift}] \
-        w $w l $l nf $nf guard 0 topc 1 botc 0
-}
-
-# tap ring with its contacts and local interconnect
-proc ring {layer x0 y0 x1 y1 w} {
-    rect $layer $x0 $y0 $x1 [expr {$y0 + $w}]
-    rect $layer $x0 [expr {$y1 - $w}] $x1 $y1
-    rect $layer $x0 $y0 [expr {$x0 + $w}] $y1
-    rect $layer [expr {$x1 - $w}] $y0 $x1 $y1
-}
-proc tapring {tap x0 y0 x1 y1 w cut} {
-    ring $tap $x0 $y0 $x1 $y1 $w
-    ring locali $x0 $y0 $x1 $y1 $w
-    set inset [expr {($w - $cut) / 2.0}]
-    ring ${tap}c [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
-        [expr {$x1 - $inset}] [expr {$y1 - $inset}] $cut
-}
-
-# metal 4 down to metal 1
-proc viastack {x y} {
-    foreach {layer half} {metal4 0.3 via3 0.2 metal3 0.3 via2 0.2 metal2 0.3} {
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    via $x $y
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # strip dropped on metal 1 to its channel track, the track run on metal 2 to the bus
 proc drop {x yb y net} {
