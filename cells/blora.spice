@@ -11,14 +11,4 @@ XOTA VDD VSS DB DA PB NG blora_ota
 * CORE AND BUFFER
 XCORE VDD VSS PB ENA_B LP LP_B TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5 VCORE blora_core
 XBUF VDD VSS PB BENA BENA_B VCORE VREF VREF blora_buffer
-
-* WIRE LOADS
-* Routes between the blocks at 0.1 fF/um. The core's share of each net is in its extraction,
-* so VCORE, LP and LP_B, which run almost wholly inside the core, carry none here.
-CWPB PB VSS 50f
-CWNG NG VSS 20f
-CWDA DA VSS 5f
-CWDB DB VSS 5f
-CWENA ENA VSS 30f
-CWENAB ENA_B VSS 30f
 .ends

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/open_top.tcl OUTPUT
-# Writes the loop benches' open copy of the top level from cells/blora.spice.
+# Writes the loop benches' open copy of the top level from the top level with its route loads.
 
 proc read_lines {path} {
     set handle [open $path]
@@ -42,7 +42,7 @@ set breaks [dict create \
 set body {}
 set inside 0
 set cut {}
-foreach line [read_lines cells/blora.spice] {
+foreach line [read_lines benches/include/blora_wired.inc] {
     set line [string trim $line]
     if {[string match -nocase ".subckt blora *" $line]} { set inside 1; continue }
     if {!$inside} continue
@@ -64,18 +64,18 @@ foreach line [read_lines cells/blora.spice] {
     } elseif {$first eq "C"} {
         lappend body "[lindex $words 0] [bench_net [lindex $words 1]] [bench_net [lindex $words 2]] [lindex $words 3]"
     } else {
-        error "cells/blora.spice: no rule for the line '$line'"
+        error "benches/include/blora_wired.inc: no rule for the line '$line'"
     }
 }
 if {[dict size $breaks] > 0} {
-    error "cells/blora.spice has no instance of [dict keys $breaks]"
+    error "benches/include/blora_wired.inc has no instance of [dict keys $breaks]"
 }
 lassign $cut bias_net bias_cut buffer_net buffer_cut
 
 # OUTPUT
 set handle [open [lindex $argv 0] w]
 puts $handle "* OPEN REFERENCE"
-puts $handle "* Written by scripts/open_top.tcl from cells/blora.spice, with a probe pair in each"
+puts $handle "* Written by scripts/open_top.tcl from benches/include/blora_wired.inc, with a probe pair in each"
 puts $handle "* feedback loop: between the OTA output and $bias_net, and between $buffer_net and the"
 puts $handle "* buffer's inverting input. Remake it with that script after any change to the top level."
 foreach line $body { puts $handle $line }

@@ -1,5 +1,5 @@
 * OPEN REFERENCE
-* Written by scripts/open_top.tcl from cells/blora.spice, with a probe pair in each
+* Written by scripts/open_top.tcl from benches/include/blora_wired.inc, with a probe pair in each
 * feedback loop: between the OTA output and pb, and between vref and the
 * buffer's inverting input. Remake it with that script after any change to the top level.
 XCTRL vdd 0 en mode trim0 trim1 trim2 trim3 trim4 trim5 run ena ena_b lp lp_b bena bena_b tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5 blora_ctrl

@@ -1,7 +1,7 @@
 BLORA model comparison: VREF of the whole reference over temperature at one level, both modes
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/blora.spice
+.include @ROOT@/benches/include/blora_wired.inc
 .param vdd=@VDD@ level=@LEVEL@
 .include @ROOT@/benches/include/harness.inc
 XDUT vdd 0 en mode trim0 trim1 trim2 trim3 trim4 trim5 vref blora
