@@ -225,6 +225,7 @@ foreach line $rows {
         hline metal2 [expr {$arrayx + 15.6}] $pbx [expr {$yb + 2.32}]
         via $pbx [expr {$yb + 2.32}]
         if {![info exists pbtop]} { set pbtop [expr {$yb + 2.32}] }
+        lappend pbrows [expr {$yb + 2.32}]
         set pbbottom [expr {$yb + 2.32}]
     }
     set arraybottom [expr {$yb - 0.75}]
@@ -255,15 +256,15 @@ foreach switch $switches {
             via $gx [expr {$yb + 1.32}]
             lappend lpbx $gx
         } else {
-            pin metal1 $gx [expr {$yb + 1.32}] $gate
+            set portpin($gate) [list $gx [expr {$yb + 1.32}]]
         }
     }
     incr i
 }
 hline metal1 [lindex $lpx 0] [lindex $lpx end] [expr {$yb + 2.1}]
-pin metal1 [lindex $lpx 0] [expr {$yb + 2.1}] LP
+set portpin(LP) [list [expr {[lindex $lpx 0] + 0.375}] [expr {$yb + 2.1}]]
 hline metal2 [lindex $lpbx 0] [lindex $lpbx end] [expr {$yb + 1.32}]
-pin metal2 [expr {([lindex $lpbx 0] + [lindex $lpbx end]) / 2.0}] [expr {$yb + 1.32}] LP_B
+set portpin(LP_B) [list [expr {[lindex $lpbx end] - 1.915}] [expr {$yb + 1.32}]]
 set switchbottom [expr {$yb - 0.75 - 0.7 * ([llength $nets] - 1)}]
 
 # MIRROR WELL
@@ -298,7 +299,7 @@ lappend reach(VCORE) [expr {$meny + 0.5}]
 rect metal1 [expr {$menx + 1.175}] 1.0 [expr {$menx + 1.405}] [expr {$meny + 0.5}]
 via [expr {$menx + 1.29}] 1.0
 rect metal1 [expr {$menx + 0.165}] [expr {$meny + 1.16}] [expr {$menx + 1.125}] [expr {$meny + 1.39}]
-pin metal1 [expr {$menx + 0.645}] [expr {$meny + 1.275}] ENA_B
+set portpin(ENA_B) [list [expr {$menx + 0.645}] [expr {$meny + 1.275}]]
 rect ptap [expr {$menx + 2.3}] $meny [expr {$menx + 2.9}] [expr {$meny + 1.0}]
 rect locali [expr {$menx + 2.3}] $meny [expr {$menx + 2.9}] [expr {$meny + 1.0}]
 rect ptapc [expr {$menx + 2.515}] [expr {$meny + 0.2}] [expr {$menx + 2.685}] [expr {$meny + 0.8}]
@@ -367,11 +368,41 @@ foreach net $bus {
     foreach y $reach($net) { via $busx($net) $y }
 }
 
-# PORTS
-pin metal1 $vddx 109.0 VDD
+# PORT PADS
+# Every signal port leaves on metal 3 at the right edge, where the macro's channel takes it.
+# Each rises on metal 4 from its pin to a height of its own, the pin farthest right lowest,
+# so that no riser passes beside a turn on its right. PB leaves along one of its array rows.
+# The TBB pins step up 1.13 um first, because their via stacks would sit too close to the
+# TB ones.
+set padx [expr {$vddx + 0.8}]
+set pady [expr {$welly0 + 9.0}]
+set pbrow [lindex [lsort -real [lmap y $pbrows {expr {$y > $pady + 14.0 ? $y : [continue]}}]] 0]
+foreach net {TBB0 TBB1 TBB2 TBB3 TBB4 TBB5} {
+    lassign $portpin($net) x y
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.1}] [expr {$x + 0.16}] [expr {$y + 1.29}]
+    set portpin($net) [list $x [expr {$y + 1.13}]]
+}
+set portpin(VCORE) [list [expr {$menx - 0.5}] [expr {$capy - 38.8}]]
+rect metal4 [expr {$busx(VCORE) - 0.3}] [expr {$capy - 39.2}] [expr {$menx - 0.2}] [expr {$capy - 38.4}]
+foreach net {LP_B LP TB5 TBB5 TB4 TBB4 TB3 TBB3 TB2 TBB2 TB1 TBB1 TB0 TBB0 ENA_B VCORE} {
+    if {abs($pady - $pbrow) < 1.0} { set pady [expr {$pbrow + 1.0}] }
+    lassign $portpin($net) x y
+    if {$net ne "VCORE"} { viastack $x $y }
+    vline metal4 $x $y [expr {$pady + 0.16}]
+    via3 [expr {$x + 0.3}] $pady
+    hline metal3 $x $padx $pady
+    rect metal3 [expr {$padx - 0.6}] [expr {$pady - 0.3}] $padx [expr {$pady + 0.3}]
+    pin metal3 [expr {$padx - 0.3}] $pady $net
+    set pady [expr {$pady + 1.0}]
+}
+viastack $pbx $pbrow
+hline metal3 $pbx $padx $pbrow
+rect metal3 [expr {$padx - 0.6}] [expr {$pbrow - 0.3}] $padx [expr {$pbrow + 0.3}]
+pin metal3 [expr {$padx - 0.3}] $pbrow PB
+
+# supply pads on the top and bottom edges
+pin metal2 [expr {$vddx - 1.0}] 110.0 VDD
 pin metal2 20.0 1.0 VSS
-pin metal1 $pbx [expr {$pbtop - 1.0}] PB
-pin metal1 $busx(VCORE) [expr {$capy - 38.45}] VCORE
 
 gds write build/gds/blora_core.gds
 quit -noprompt

@@ -62,3 +62,15 @@ proc viastack {x y} {
     via $x $y
 }
 
+
+# metal 2 to metal 3, and metal 3 to metal 4
+proc via2 {x y} {
+    foreach {layer half} {metal3 0.3 via2 0.2 metal2 0.3} {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+proc via3 {x y} {
+    foreach {layer half} {metal4 0.3 via3 0.2 metal3 0.3} {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
