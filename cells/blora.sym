@@ -47,4 +47,3 @@ T {TRIM3} -75 26 0 0 0.2 0.2 {}
 T {TRIM4} -75 46 0 0 0.2 0.2 {}
 T {TRIM5} -75 66 0 0 0.2 0.2 {}
 T {VREF} 75 -4 0 1 0.2 0.2 {}
-
