@@ -385,19 +385,19 @@ foreach net {TBB0 TBB1 TBB2 TBB3 TBB4 TBB5} {
 set portpin(VCORE) [list [expr {$menx - 0.5}] [expr {$capy - 38.8}]]
 rect metal4 [expr {$busx(VCORE) - 0.3}] [expr {$capy - 39.2}] [expr {$menx - 0.2}] [expr {$capy - 38.4}]
 foreach net {LP_B LP TB5 TBB5 TB4 TBB4 TB3 TBB3 TB2 TBB2 TB1 TBB1 TB0 TBB0 ENA_B VCORE} {
-    if {abs($pady - $pbrow) < 1.0} { set pady [expr {$pbrow + 1.0}] }
+    if {abs($pady - $pbrow) < 0.8} { set pady [expr {$pbrow + 0.8}] }
     lassign $portpin($net) x y
     if {$net ne "VCORE"} { viastack $x $y }
     vline metal4 $x $y [expr {$pady + 0.16}]
-    via3 [expr {$x + 0.3}] $pady
+    via3 [expr {$x + 0.2}] $pady 0.2
     hline metal3 $x $padx $pady
-    rect metal3 [expr {$padx - 0.6}] [expr {$pady - 0.3}] $padx [expr {$pady + 0.3}]
+    rect metal3 [expr {$padx - 0.6}] [expr {$pady - 0.23}] $padx [expr {$pady + 0.23}]
     pin metal3 [expr {$padx - 0.3}] $pady $net
-    set pady [expr {$pady + 1.0}]
+    set pady [expr {$pady + 0.8}]
 }
 viastack $pbx $pbrow
 hline metal3 $pbx $padx $pbrow
-rect metal3 [expr {$padx - 0.6}] [expr {$pbrow - 0.3}] $padx [expr {$pbrow + 0.3}]
+rect metal3 [expr {$padx - 0.6}] [expr {$pbrow - 0.23}] $padx [expr {$pbrow + 0.23}]
 pin metal3 [expr {$padx - 0.3}] $pbrow PB
 
 # supply pads on the top and bottom edges

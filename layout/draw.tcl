@@ -69,8 +69,8 @@ proc via2 {x y} {
         rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
-proc via3 {x y} {
-    foreach {layer half} {metal4 0.3 via3 0.2 metal3 0.3} {
+proc via3 {x y {pad 0.3}} {
+    foreach {layer half} [list metal4 $pad via3 0.2 metal3 $pad] {
         rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
