@@ -11,7 +11,7 @@ temp_at = $(if $(TEMP),--at temp=$(TEMP))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: tb trimscan mc test unit signoff core layout layout-png views open-top model crossings clean plots plot-runs plot-docs trim-table
+.PHONY: tb trimscan mc test unit signoff core layout macro layout-png views wires open-top model crossings clean plots plot-runs plot-docs trim-table
 
 # VREF, VCORE and supply current after start-up at one corner
 tb:
@@ -39,14 +39,14 @@ test:
 core: layout
 	signoff run signoff/blora_core.toml
 
-# Every drawn block from its own Magic script into build/gds
-DRAWN := blora_core
+# Every block from its own Magic script into build/gds
+BLOCKS := blora_ctrl blora_startup blora_bias blora_ota blora_core blora_buffer
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
 	rm -rf build/gds
 	mkdir -p build/gds
-	for cell in $(DRAWN); do \
+	for cell in $(BLOCKS); do \
 	    $(MAGIC) layout/$$cell.tcl < /dev/null > build/gds/$$cell.log 2>&1 || { tail -20 build/gds/$$cell.log; exit 1; }; \
 	    test -s build/gds/$$cell.gds || { echo "no GDS from layout/$$cell.tcl"; exit 1; }; \
 	done
@@ -58,10 +58,25 @@ layout-%:
 	$(MAGIC) layout/$*.tcl < /dev/null
 	test -s build/gds/$*.gds
 
-# views that signoff compares with their committed copies
-views: layout
+# the macro from the drawn blocks, with its LEF
+macro: layout
+	$(MAGIC) layout/blora.tcl < /dev/null > build/gds/blora.log 2>&1 || { tail -20 build/gds/blora.log; exit 1; }
+	test -s build/gds/blora.gds && test -s build/gds/blora.lef
+
+# views built from the sources before any signoff run: the macro's schematic, the benches'
+# top level with the route loads of the macro's extraction, and the loop benches' open copy
+views: macro
 	mkdir -p build/views
+	cat $(foreach cell,$(BLOCKS),cells/$(cell).spice) cells/blora.spice > build/views/blora_top.spice
+	$(MAGIC) scripts/route_loads.tcl build/views/blora_wired.inc < /dev/null > build/views/route_loads.log 2>&1 || \
+	    { tail -20 build/views/route_loads.log; exit 1; }
 	tclsh scripts/open_top.tcl build/views/open_top.inc
+
+# the committed copies, after a change to the top level or the macro
+wires: macro
+	$(MAGIC) scripts/route_loads.tcl benches/include/blora_wired.inc < /dev/null > build/gds/route_loads.log 2>&1 || \
+	    { tail -20 build/gds/route_loads.log; exit 1; }
+	tclsh scripts/open_top.tcl benches/include/open_top.inc
 
 open-top:
 	tclsh scripts/open_top.tcl benches/include/open_top.inc

@@ -18,16 +18,38 @@ VMODEW modew 0 0
 
 .control
 set num_threads=1
-let running = 0
+
+* RESULTS
+* made before the first analysis, so they live in the constant plot and outlast it
+let running_full = 0
+let running_low = 0
+let vn_uvrms = 0
+let vn_low_uvrms = 0
+
+* FULL RATE
 op
-let running = (-i(VSUP) >= v(iq_floor_full)) & (v(xdut.vcore) >= 1)
+let running_full = (-i(VSUP) >= v(iq_floor_full)) & (v(xdut.vcore) >= 1)
 noise v(vref) VSUP dec 20 10 100k 1
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
-if running
+
+* LOW POWER
+alter VMODEW dc = 1
+op
+let running_low = (-i(VSUP) >= v(iq_floor_low)) & (v(xdut.vcore) >= 1)
+noise v(vref) VSUP dec 20 10 100k 1
+setplot noise4
+let vn_low_uvrms = onoise_total * 1e6
+
+if running_full
   echo "vn_uvrms = $&vn_uvrms"
 else
-  echo "noise: the operating point is not the running state"
+  echo "noise: the full-rate operating point is not the running state"
+end
+if running_low
+  echo "vn_low_uvrms = $&vn_low_uvrms"
+else
+  echo "noise: the low-power operating point is not the running state"
 end
 .endc
 .end

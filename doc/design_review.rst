@@ -216,3 +216,79 @@ The table keeps each finding, the change made to the plan and what covers it now
      - minor
      - None. The plates can lie over the generator's devices.
      - Area estimate in the datasheet.
+
+Review of the macro floorplan and the curvature plan
+----------------------------------------------------
+
+The plan's sections on the drawn macro and on curvature correction with a production trim were
+reviewed in the same way, against the requirements, the locked rows and the first release's
+netlists and trim tables. Findings 30, 31 and 33 concern the curvature work, which is not built
+yet, so their rows name the run that must cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The macro's LVS cannot pass while the top level holds ideal wire-load capacitors and no
+       block subcircuits, because the LVS refuses the capacitors and a flat match needs every
+       block.
+     - major
+     - cells/blora.spice holds instances only. The route capacitances sit in
+       benches/include/blora_wired.inc, which scripts/route_loads.tcl writes from the extraction of
+       the macro's routes. The macro's schematic is generated from cells/ by make views.
+     - LVS of blora_top, and the rebuilt entry of blora_wired.inc in signoff/blora.toml.
+   * - 28
+     - An area aim of 0.035 mm2 does not add up. The three large blocks in one row take about
+       325 um by 110 um before the ring, and the generator's devices nearly fill its MIM's area.
+     - minor
+     - Aim 0.040 mm2, budget 0.045 mm2. Stacked MIM (cap_mim_m3_2 over cap_mim_m3_1) in the
+       generator and the buffer.
+     - The macro's area from signoff (blora_top).
+   * - 29
+     - A block drawn one finger a device and written with nf in its schematic runs in a different
+       model bin, so its schematic and extraction part by about 8 mV of VCORE at ss_cold and
+       ff_hot.
+     - minor
+     - Every row of signoff/blora.toml simulates the six extracted blocks. The generator, OTA,
+       start-up, buffer and control block write their devices as drawn. The core's schematic
+       keeps nf, so a run on its schematic alone carries the error.
+     - Rows of signoff/blora.toml on the extraction, LVS of each block.
+   * - 30
+     - Re-spaced trim units would break the rule of seven equal units, and patterns with the same
+       count of ones would give different levels. With equal units on the up device the steps are
+       46, 26, 18, 13, 10 and 9 ppm/C.
+     - major
+     - Units stay equal. Finer steps come from landing parts at levels 4 to 6 or from feeding the
+       units into the stage's middle node. Half a step at most 6.5 ppm/C.
+     - Not built. The trim bench's step table at every corner, with the curvature work.
+   * - 31
+     - At the best code VREF in low power minus VREF at full rate rises by 6.5 to 7.1 mV from -40
+       to 125 C, and the surge clamp bends VEB by 2.3 mV at ff and 125 C, more than a 1 mV bow
+       budget.
+     - major
+     - Budgets for the mode tilt (3 mV) and the clamp's bend (knee clear of the working gate at
+       ff and 125 C). Low-power target 25 ppm/C.
+     - Not built. The low-power TC row of the curvature work, scct_stress, scct_stress_low and
+       mode_stress.
+   * - 32
+     - Low-power supply current left 30 nA of room for a correction stage that needs at least
+       54 nA, and a correction current that does not follow MODE moves its stage's ratio by four.
+     - major
+     - The generator's mode ratio goes back to 4 first (finding 19). The correction gets 0.7 uA
+       at full rate and 0.3 uA in low power, divided by four by MODE.
+     - Rows iq_full, iq_low and mode_level_step.
+   * - 33
+     - A one-temperature trim cannot pick the level, because the mismatch samples that want levels
+       1 and 2 are interleaved in VREF at 27 C and a threshold from the corners falls below all of
+       them.
+     - major
+     - Two insertions (27 and 125 C) at the default code, with the measured slope mapped to a
+       level through the per-level steps.
+     - Not built. The production trim row on the corners and the 30 samples, and a 200-sample run
+       outside CI.

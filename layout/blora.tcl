@@ -13,18 +13,16 @@ foreach i {0 1 2 3 4 5} {
     dict lappend ports blora_core TB$i TB$i TBB$i TBB$i
     dict lappend ports blora_ctrl TRIM$i TRIM$i TB$i TB$i TBB$i TBB$i
 }
-set pins {EN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5}
-
 # TRACKS
-# Channel tracks 1 um apart, counted from the core's lowest pad. The core's own nets keep the
-# heights of its pads. A net placed on a core net's height must lie clear of it along x.
-set track {VREF 17 DA 18 DB 19 NG 20 RUN 21 ENA 22 BENA 23 BENA_B 24}
+# Channel tracks on metal 3, 0.8 um apart. The core's own nets keep the heights of its pads.
+# Every other net takes the lowest height whose tracks lie at least 1 um clear of it along x.
+set pitch 0.8
 
 # RING
 # VDD outside, VSS inside, both on metal 4
-set ringwidth 2.0
-set ringgap 0.8
-set margin [expr {2 * $ringwidth + $ringgap + 1.5}]
+set ringwidth 1.2
+set ringgap 0.6
+set margin [expr {2 * $ringwidth + $ringgap + 1.0}]
 set gap 2.0
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -57,29 +55,111 @@ foreach cell [dict keys $ports] {
 # at the height of the core's pads.
 proc width {cell} { global size; lassign $size($cell) x0 y0 x1 y1; return [expr {$x1 - $x0}] }
 proc height {cell} { global size; lassign $size($cell) x0 y0 x1 y1; return [expr {$y1 - $y0}] }
-set corepad [tcl::mathfunc::min {*}[lmap {port net edge x y} $pads(blora_core) {
-    expr {$edge eq "right" ? $y : [continue]}}]]
-set corepadtop [tcl::mathfunc::max {*}[lmap {port net edge x y} $pads(blora_core) {
-    expr {$edge eq "right" ? $y : [continue]}}]]
-set lowtop [expr {$margin + [tcl::mathfunc::max {*}[lmap cell {blora_ctrl blora_startup blora_ota} {height $cell}]]}]
+set lower {blora_ctrl blora_startup blora_ota}
+set upper {blora_bias blora_buffer}
+set corepads [lmap {port net edge x y} $pads(blora_core) {expr {$edge eq "right" ? $y : [continue]}}]
+set corepad [tcl::mathfunc::min {*}$corepads]
+set lowtop [expr {$margin + [tcl::mathfunc::max {*}[lmap cell $lower {height $cell}]]}]
 set place(blora_core) [list $margin [expr {max($margin, $lowtop + 1.5 - $corepad)}]]
 set base [expr {[lindex $place(blora_core) 1] + $corepad}]
 set right [expr {$margin + [width blora_core] + $gap}]
-set x $right
-foreach cell {blora_ctrl blora_startup blora_ota} {
-    set place($cell) [list $x $margin]
-    set x [expr {$x + [width $cell] + $gap}]
+set pins {EN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5}
+
+# TRACK HEIGHTS
+# A pad's stub crosses its block's edge on metal 2 and meets its track on metal 3. A net takes
+# the lowest height where its track lies 1 um clear of the tracks beside it along x and where
+# its stubs cross no stub of another net. The upper blocks move right in steps of 0.4 um until
+# every net has such a height.
+proc clear {net height} {
+    global level span pitch stubs
+    lassign $span($net) x0 x1
+    foreach other [array names level] {
+        if {$other eq $net} continue
+        if {abs($level($other) - $height) < $pitch - 0.01} {
+            lassign $span($other) u0 u1
+            if {$x0 < $u1 + 1.0 && $u0 < $x1 + 1.0} { return 0 }
+        }
+        foreach {x row} [dict get $stubs $net] {
+            foreach {u other_row} [dict get $stubs $other] {
+                if {abs($x - $u) >= 0.8} continue
+                if {$row eq $other_row} { return 0 }
+                set below [expr {$row eq "upper" ? $level($other) : $height}]
+                set above [expr {$row eq "upper" ? $height : $level($other)}]
+                if {$above - $below < $pitch - 0.01} { return 0 }
+            }
+        }
+    }
+    return 1
 }
-set lowright $x
-set channeltop [expr {$base + [tcl::mathfunc::max {*}[dict values $track]] + 1.5}]
-set x $right
-foreach cell {blora_bias blora_buffer} {
-    set place($cell) [list $x $channeltop]
-    set x [expr {$x + [width $cell] + $gap}]
+proc longer {a b} {
+    global span
+    expr {[lindex $span($b) 1] - [lindex $span($b) 0] > [lindex $span($a) 1] - [lindex $span($a) 0] ? 1 : -1}
 }
-set macrowidth [expr {max($x, $lowright) - $gap + $margin}]
+proc plan {shifts} {
+    global lower upper pads place left level span pins margin gap right base pitch
+    global macrowidth stubs
+    array unset level
+    array unset span
+    foreach row [list $lower $upper] shift [list {0 0 0} $shifts] {
+        set x $right
+        foreach cell $row step $shift {
+            set x [expr {$x + $step}]
+            set left($cell) $x
+            set x [expr {$x + [width $cell] + $gap}]
+        }
+        lappend rowright $x
+    }
+    set macrowidth [expr {[tcl::mathfunc::max {*}$rowright] - $gap + $margin}]
+    set stubs {VREF {}}
+    set reach(VREF) $macrowidth
+    foreach cell [concat blora_core $lower $upper] {
+        foreach {port net edge x y} $pads($cell) {
+            if {$net in [concat VDD VSS $pins]} continue
+            if {![dict exists $stubs $net]} { dict set stubs $net {} }
+            if {$cell eq "blora_core"} {
+                lappend reach($net) [expr {$margin + $x}]
+                set level($net) [expr {[lindex $place(blora_core) 1] + $y}]
+            } elseif {$edge eq ($cell in $upper ? "bottom" : "top")} {
+                lappend reach($net) [expr {$left($cell) + $x}]
+                dict lappend stubs $net [expr {$left($cell) + $x}] [expr {$cell in $upper ? "upper" : "lower"}]
+            } else {
+                error "$cell: $port faces away from the channel"
+            }
+        }
+    }
+    foreach net [array names reach] {
+        set span($net) [list [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)]]
+    }
+    foreach net [array names level] {
+        if {![clear $net $level($net)]} { return 0 }
+    }
+    set free [lsort -command longer [lmap net [lsort [array names span]] {
+        expr {[info exists level($net)] ? [continue] : $net}}]]
+    foreach net $free {
+        for {set step 0} {![clear $net [expr {$base + $step * $pitch}]]} {incr step} {
+            if {$step > 40} { return 0 }
+        }
+        set level($net) [expr {$base + $step * $pitch}]
+    }
+    return 1
+}
+set shifted 0
+for {set total 0} {$total <= 24} {incr total} {
+    for {set first 0} {$first <= $total} {incr first} {
+        if {[plan [list [expr {$first * 0.4}] [expr {($total - $first) * 0.4}]]]} {
+            set shifted 1
+            break
+        }
+    }
+    if {$shifted} break
+}
+if {!$shifted} { error "no placement of the upper blocks keeps their stubs apart" }
+puts "upper blocks moved [expr {$first * 0.4}] um and [expr {($total - $first) * 0.4}] um"
+set channeltop [expr {[tcl::mathfunc::max {*}[lmap net [array names level] {set level($net)}]] + 1.5}]
+foreach cell $lower { set place($cell) [list $left($cell) $margin] }
+foreach cell $upper { set place($cell) [list $left($cell) $channeltop] }
 set macroheight [expr {max([lindex $place(blora_core) 1] + [height blora_core],
-    $channeltop + max([height blora_bias], [height blora_buffer])) + $margin}]
+    $channeltop + [tcl::mathfunc::max {*}[lmap cell $upper {height $cell}]]) + $margin}]
 
 load blora
 foreach cell [dict keys $ports] {
@@ -99,13 +179,12 @@ set ringy(VSS,bottom) [expr {$inner + $ringwidth / 2.0}]
 set ringy(VSS,top) [expr {$macroheight - $inner - $ringwidth / 2.0}]
 
 # STRAPS
-# Each pad's stub runs on metal 2 straight across its edge to its track or to the ring.
-# Tracks run on metal 3, so stubs cross them freely.
+# Supply stubs run on metal 2 straight to the ring, pins straight down to the macro's edge.
 foreach cell [dict keys $ports] {
-    lassign $place($cell) left bottom
+    lassign $place($cell) x0 y0
     foreach {port net edge x y} $pads($cell) {
-        set x [expr {$left + $x}]
-        set y [expr {$bottom + $y}]
+        set x [expr {$x0 + $x}]
+        set y [expr {$y0 + $y}]
         if {$net in {VDD VSS}} {
             set to $ringy($net,$edge)
             rect metal2 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $to
@@ -115,50 +194,42 @@ foreach cell [dict keys $ports] {
             vline metal2 $x $y 0
             pin metal2 $x 0.3 $net
             port make
-        } elseif {$edge eq "right" && $cell eq "blora_core"} {
-            lappend reach($net) $x
-            set level($net) $y
-        } elseif {$edge eq ($cell in {blora_bias blora_buffer} ? "bottom" : "top")} {
-            lappend stubs($net) $x $y
-        } else {
-            error "$cell: $port faces away from the channel"
+        } elseif {$cell ne "blora_core"} {
+            vline metal2 $x $y $level($net)
+            via2 $x $level($net)
         }
     }
 }
-set level(VREF) [expr {$base + [dict get $track VREF]}]
-foreach {net slot} $track {
-    if {![info exists level($net)]} { set level($net) [expr {$base + $slot}] }
-}
-foreach net [array names stubs] {
-    foreach {x y} $stubs($net) {
-        vline metal2 $x $y $level($net)
-        via2 $x $level($net)
-        lappend reach($net) $x
-    }
-}
-lappend reach(VREF) $macrowidth
 
-# tracks that share a height must lie clear of each other
-foreach net [array names reach] {
-    set span($net) [list [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)]]
+foreach net [array names level] {
     lassign $span($net) x0 x1
-    foreach other [array names span] {
-        if {$other eq $net || abs($level($other) - $level($net)) > 0.9} continue
-        lassign $span($other) u0 u1
-        if {$x0 < $u1 + 1.0 && $u0 < $x1 + 1.0} { error "tracks of $net and $other overlap" }
-    }
     hline metal3 $x0 $x1 $level($net)
     if {$net ne "VREF"} { pin metal3 [expr {($x0 + $x1) / 2.0}] $level($net) $net }
 }
 
 # PINS
+# VDD's pin is the top side of the outer ring, VSS's the bottom side of the inner ring.
+proc bar {net x0 y0 x1 y1 use} {
+    rect metal4 $x0 $y0 $x1 $y1
+    label $net FreeSans 0.2um 0 0 0 c metal4
+    port make
+    port use $use
+    port class inout
+}
 pin metal3 [expr {$macrowidth - 0.3}] $level(VREF) VREF
 port make
-pin metal4 [expr {$macrowidth / 2.0}] $ringy(VDD,top) VDD
-port make
-pin metal4 [expr {$macrowidth / 2.0}] $ringy(VSS,bottom) VSS
-port make
+port use signal
+port class output
+foreach net $pins {
+    findlabel $net
+    port use signal
+    port class input
+}
+bar VDD 0 [expr {$macroheight - $ringwidth}] $macrowidth $macroheight power
+bar VSS $inner $inner [expr {$macrowidth - $inner}] [expr {$inner + $ringwidth}] ground
 
+puts [format "macro %.2f x %.2f um" $macrowidth $macroheight]
+foreach net [lsort [array names level]] { puts [format "track %-7s %7.2f  %7.2f to %7.2f" $net $level($net) {*}$span($net)] }
 gds write build/gds/blora.gds
 lef write build/gds/blora.lef -hide
 quit -noprompt
