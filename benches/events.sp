@@ -61,8 +61,8 @@ if gate_mode_down > gate_mode_up
   let mode_gate_v = gate_mode_down
 end
 echo "mode_gate_v = $&mode_gate_v"
-meas tran gate_peak_v max v(xdut.xbias.g)
-echo "gate_peak_v = $&gate_peak_v"
+meas tran gate_peak max v(xdut.xbias.g)
+echo "gate_peak_v = $&gate_peak"
 
 * RECOVERY WINDOWS
 * Each figure is the worst of its events in both modes.

@@ -1,8 +1,9 @@
 # BLOCK PORTS
-# port of each block and its net at the top level, as in cells/blora.spice
+# Port of each block and its net at the top level, as in cells/blora.spice. The generator's LP
+# port reaches no device inside it, so its pad is left unstrapped.
 set ports {
     blora_core {VDD VDD VSS VSS PB PB ENA_B ENA_B LP LP LP_B LP_B VCORE VCORE}
-    blora_bias {VDD VDD VSS VSS ENA ENA ENA_B ENA_B LP LP LP_B LP_B PB PB NG NG DA DA DB DB}
+    blora_bias {VDD VDD VSS VSS ENA ENA ENA_B ENA_B LP_B LP_B PB PB NG NG DA DA DB DB}
     blora_ota {VDD VDD VSS VSS INP DB INN DA OUT PB NG NG}
     blora_startup {VDD VDD VSS VSS ENA_B ENA_B PB PB NG NG RUN RUN}
     blora_buffer {VDD VDD VSS VSS PB PB ENA BENA ENA_B BENA_B INP VCORE INN VREF OUT VREF}
@@ -22,7 +23,7 @@ set pitch 0.8
 # VDD outside, VSS inside, both on metal 4
 set ringwidth 1.2
 set ringgap 0.6
-set margin [expr {2 * $ringwidth + $ringgap + 1.0}]
+set margin [expr {2 * $ringwidth + $ringgap + 0.6}]
 set gap 2.0
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -60,7 +61,7 @@ set upper {blora_bias blora_buffer}
 set corepads [lmap {port net edge x y} $pads(blora_core) {expr {$edge eq "right" ? $y : [continue]}}]
 set corepad [tcl::mathfunc::min {*}$corepads]
 set lowtop [expr {$margin + [tcl::mathfunc::max {*}[lmap cell $lower {height $cell}]]}]
-set place(blora_core) [list $margin [expr {max($margin, $lowtop + 1.5 - $corepad)}]]
+set place(blora_core) [list $margin [expr {max($margin, $lowtop + 1.0 - $corepad)}]]
 set base [expr {[lindex $place(blora_core) 1] + $corepad}]
 set right [expr {$margin + [width blora_core] + $gap}]
 set pins {EN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5}
@@ -68,8 +69,9 @@ set pins {EN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5}
 # TRACK HEIGHTS
 # A pad's stub crosses its block's edge on metal 2 and meets its track on metal 3. A net takes
 # the lowest height where its track lies 1 um clear of the tracks beside it along x and where
-# its stubs cross no stub of another net. The upper blocks move right in steps of 0.4 um until
-# every net has such a height.
+# its stubs cross no stub of another net. Stubs closer than 0.9 um along x need two pitches
+# between their ends, because their via pads are 0.6 um wide. The upper blocks move right in
+# steps of 0.1 um until every net has such a height.
 proc clear {net height} {
     global level span pitch stubs
     lassign $span($net) x0 x1
@@ -81,11 +83,11 @@ proc clear {net height} {
         }
         foreach {x row} [dict get $stubs $net] {
             foreach {u other_row} [dict get $stubs $other] {
-                if {abs($x - $u) >= 0.8} continue
+                if {abs($x - $u) >= 0.9} continue
                 if {$row eq $other_row} { return 0 }
                 set below [expr {$row eq "upper" ? $level($other) : $height}]
                 set above [expr {$row eq "upper" ? $height : $level($other)}]
-                if {$above - $below < $pitch - 0.01} { return 0 }
+                if {$above - $below < 2 * $pitch - 0.01} { return 0 }
             }
         }
     }
@@ -144,9 +146,9 @@ proc plan {shifts} {
     return 1
 }
 set shifted 0
-for {set total 0} {$total <= 24} {incr total} {
+for {set total 0} {$total <= 100} {incr total} {
     for {set first 0} {$first <= $total} {incr first} {
-        if {[plan [list [expr {$first * 0.4}] [expr {($total - $first) * 0.4}]]]} {
+        if {[plan [list [expr {$first * 0.1}] [expr {($total - $first) * 0.1}]]]} {
             set shifted 1
             break
         }
@@ -154,8 +156,9 @@ for {set total 0} {$total <= 24} {incr total} {
     if {$shifted} break
 }
 if {!$shifted} { error "no placement of the upper blocks keeps their stubs apart" }
-puts "upper blocks moved [expr {$first * 0.4}] um and [expr {($total - $first) * 0.4}] um"
-set channeltop [expr {[tcl::mathfunc::max {*}[lmap net [array names level] {set level($net)}]] + 1.5}]
+puts [format "upper blocks moved %.1f um and %.1f um" [expr {$first * 0.1}] [expr {($total - $first) * 0.1}]]
+# The generator's MIM plates reach its lower edge and must clear the top track by 1.34 um.
+set channeltop [expr {[tcl::mathfunc::max {*}[lmap net [array names level] {set level($net)}]] + 1.7}]
 foreach cell $lower { set place($cell) [list $left($cell) $margin] }
 foreach cell $upper { set place($cell) [list $left($cell) $channeltop] }
 set macroheight [expr {max([lindex $place(blora_core) 1] + [height blora_core],
