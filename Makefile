@@ -83,6 +83,7 @@ open-top:
 
 layout-png:
 	$(PYTHON_EXE) layout/plot_core.py build/gds/blora_core.gds doc/blora_core_layout.png
+	$(PYTHON_EXE) layout/plot_macro.py build/gds/blora.gds doc/blora_layout.png
 
 # fit and comparison at one corner, then the model's table and its whole grid
 MODEL_RUNS := build/model

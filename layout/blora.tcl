@@ -70,8 +70,8 @@ set pins {EN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5}
 # A pad's stub crosses its block's edge on metal 2 and meets its track on metal 3. A net takes
 # the lowest height where its track lies 1 um clear of the tracks beside it along x and where
 # its stubs cross no stub of another net. Stubs closer than 0.9 um along x need two pitches
-# between their ends, because their via pads are 0.6 um wide. The upper blocks move right in
-# steps of 0.1 um until every net has such a height.
+# between their ends, because their via pads are 0.6 um wide. Blocks move right in steps of
+# 0.1 um until every net has such a height.
 proc clear {net height} {
     global level span pitch stubs
     lassign $span($net) x0 x1
@@ -97,12 +97,12 @@ proc longer {a b} {
     global span
     expr {[lindex $span($b) 1] - [lindex $span($b) 0] > [lindex $span($a) 1] - [lindex $span($a) 0] ? 1 : -1}
 }
-proc plan {shifts} {
+proc plan {lowshift shifts} {
     global lower upper pads place left level span pins margin gap right base pitch
     global macrowidth stubs
     array unset level
     array unset span
-    foreach row [list $lower $upper] shift [list {0 0 0} $shifts] {
+    foreach row [list $lower $upper] shift [list [list $lowshift 0 0] $shifts] {
         set x $right
         foreach cell $row step $shift {
             set x [expr {$x + $step}]
@@ -145,18 +145,22 @@ proc plan {shifts} {
     }
     return 1
 }
-set shifted 0
-for {set total 0} {$total <= 100} {incr total} {
-    for {set first 0} {$first <= $total} {incr first} {
-        if {[plan [list [expr {$first * 0.1}] [expr {($total - $first) * 0.1}]]]} {
-            set shifted 1
-            break
-        }
-    }
-    if {$shifted} break
+# The lower row is the shorter, so the control block moves first, as far as it stays so.
+set slack [expr {[width blora_bias] + [width blora_buffer] - [width blora_startup] - [width blora_ota]
+    - [width blora_ctrl] - $gap}]
+set found {}
+for {set step 0} {$step * 0.1 <= $slack && $found eq ""} {incr step} {
+    if {[plan [expr {$step * 0.1}] {0 0}]} { set found [list [expr {$step * 0.1}] 0 0] }
 }
-if {!$shifted} { error "no placement of the upper blocks keeps their stubs apart" }
-puts [format "upper blocks moved %.1f um and %.1f um" [expr {$first * 0.1}] [expr {($total - $first) * 0.1}]]
+for {set total 0} {$total <= 100 && $found eq ""} {incr total} {
+    for {set first 0} {$first <= $total && $found eq ""} {incr first} {
+        set shifts [list [expr {$first * 0.1}] [expr {($total - $first) * 0.1}]]
+        if {[plan 0 $shifts]} { set found [list 0 {*}$shifts] }
+    }
+}
+if {$found eq ""} { error "no placement of the blocks keeps their stubs apart" }
+plan [lindex $found 0] [lrange $found 1 2]
+puts [format "control block moved %.1f um, upper blocks %.1f um and %.1f um" {*}$found]
 # The generator's MIM plates reach its lower edge and must clear the top track by 1.34 um.
 set channeltop [expr {[tcl::mathfunc::max {*}[lmap net [array names level] {set level($net)}]] + 1.7}]
 foreach cell $lower { set place($cell) [list $left($cell) $margin] }

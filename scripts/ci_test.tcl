@@ -25,7 +25,8 @@ foreach suite [lsort [glob -nocomplain tests/test_*.tcl]] {
 }
 
 # BUILT VIEWS
-# The core's GDS and the loop benches' open top level come from their scripts before any signoff run.
+# Every block's GDS, the macro with its LEF and schematic, the route loads and the loop benches'
+# open top level come from their scripts before any signoff run.
 puts "== make views"
 if {[catch {exec make views >@stdout 2>@1} message]} {
     puts "make views: $message"
