@@ -94,7 +94,7 @@ model: layout
 	    $(MODEL_RUNS)/grid_$(call corner_name,$(CORNER)).txt
 
 # CROSSINGS OF THE RANGES
-CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high ss_cold_hv_rc_low
 CROSSING_BENCHES := bias_dc bias_start bias_loop buffer_loop core_tc tb
 CROSSING_RUNS := build/crossings/runs
 

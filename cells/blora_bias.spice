@@ -180,9 +180,9 @@ XR1a S G R1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8.8 ad=0.145 as=0.145 pd=1.58 ps
 XR1b S G R1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8.8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XR1c S G R1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8.8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Low-power extension, shorted by XSW at full rate, about three times the resistance of XR1.
-* Its length sets the mode ratio of I_B to 4.0 at tt (3.58 at ss_cold, 4.10 at ff_hot). That
-* spread offsets the core's mode step. An XR1-wide device held the ratio within 3% of 4 at the
-* corners but moved VREF in low power 5.7 mV below full rate at ss_cold. Keep it one device:
+* Its length sets the mode ratio of I_B to 4.0 at tt (3.58 at ss_cold, 4.20 at ff_hot). That
+* spread offsets the core's mode step. An XR1-wide device held the ratio within 1% of 4 at the
+* corners but moved VREF in low power 5.8 mV below full rate at ss_cold. Keep it one device:
 * an inner node of a shorted stack floats while G is low and misbehaves.
 XR2 R1 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=13.82 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 * Start-up and supply steps can push more current into branch B than the triode SCCT

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Figures of the crossing runs as one table, from the run folders that make crossings leaves.
 
-set corners {ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high ss_cold ff_hot}
+set corners {ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high ss_cold_hv_rc_low ss_cold ff_hot}
 
 # BENCH FIGURE LIMIT, then the point folder's suffix after the corner and a label
 set rows {

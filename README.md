@@ -68,7 +68,7 @@ make tb          # whole reference at one corner: make tb MODE=full CORNER=ss TE
 make test        # the CI entry: own tests, signoff on every configuration, the pending list
 ```
 
-Other targets are `make trimscan MODE=full CORNER=ff` (VREF(T) and TC at every trim level), `make mc SEED=7` (best code and TC of each mismatch sample at tt), `make model CORNER=tt` (the model's fit and its comparison with the transistors at one corner, a table at -40, 27 and 125 C, and the model's whole grid in `build/model/`), `make core` (the core's GDS, then DRC, LVS and the extracted core bench), `make plots` (the datasheet's plots and trim table from their own runs, outside CI, about 30 minutes on two cores), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, outside CI) and `make signoff`. `make layout` builds only the core's GDS into `build/gds/`, `make views` also writes the loop benches' open top level into `build/views/`, and `make open-top` rewrites the committed copy after a change to the top level.
+Other targets are `make trimscan MODE=full CORNER=ff` (VREF(T) and TC at every trim level), `make mc SEED=7` (best code and TC of each mismatch sample at tt), `make model CORNER=tt` (the model's fit and its comparison with the transistors at one corner, a table at -40, 27 and 125 C, and the model's whole grid in `build/model/`), `make core` (the core's GDS, then DRC, LVS and the extracted core bench), `make plots` (the datasheet's plots and trim table from their own runs, outside CI, about 30 minutes on two cores), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, outside CI) and `make signoff`. `make layout` builds the GDS of every block into `build/gds/`, `make macro` also assembles the macro with its LEF, and `make views` writes the macro's schematic, the top level with the route loads of the macro's extraction and the loop benches' open top level into `build/views/`. After a change to the top level or the macro, `make wires` rewrites the committed copies of the last two, and signoff fails while they differ from the built ones. `make layout-png` draws the layout plots of the core and the macro.
 
 The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, Magic, Icarus Verilog, Tcl with tcllib and the SKY130 kit under `$PDK_ROOT`, and gnuplot for `make plots` only. `.ci/run` installs the Debian packages it uses and checks for the rest. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -78,7 +78,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 
 | block | ports | devices | job |
 |---|---|---|---|
-| blora | VDD VSS EN MODE TRIM0..TRIM5 VREF | instances and estimated wire loads | top level |
+| blora | VDD VSS EN MODE TRIM0..TRIM5 VREF | instances only | top level |
 | blora_ctrl | VDD VSS EN MODE TRIM0..TRIM5 RUN ENA ENA_B LP LP_B BENA BENA_B TB0..TB5 TBB0..TBB5 | g5v0d10v5 gates | complementary drives, buffer enable held until RUN |
 | blora_startup | VDD VSS ENA_B PB NG RUN | g5v0d10v5, MIM | kicks PB while the generator carries no current, RUN high once it does |
 | blora_bias | VDD VSS ENA ENA_B LP LP_B PB NG DA DB | g5v0d10v5, nfet_01v8 triode SCCT and gate diode, MIM | self-biased I_B, divided by four in low power |
@@ -92,22 +92,34 @@ The generator sets I_B with a degeneration voltage of about 133 mV across its tr
 
 The SCCT stack sits in an isolated p-well whose body is the emitter of Q1, which keeps every nfet_01v8 terminal pair near 1.3 V at most in operation. A 10 pF MIM capacitor on VCORE makes VCORE rise no faster than the stage gates on a fast supply ramp, and a clamp from each middle node onto its stage's gate passes excess current down the stack. The buffer is enabled only once the start-up timer reports current (RUN), because an enabled buffer on a floating bias dragged VREF up with the supply.
 
-Every row simulates blora_core from its extraction (Magic, capacitance only) and the other five blocks from their schematics. The routes between blocks carry estimated wire loads of 0.1 fF per um on the top-level nets (PB 50 fF, NG 20 fF, DA and DB 5 fF, ENA and ENA_B 30 fF), and every MOS device of a schematic carries drain and source areas and perimeters. The p-well to deep n-well junction is in neither netlist as a diode: Magic extracts it as 0.94 pF from S0 to VDD, and the kit's diode model breaks the operating point in ngspice (see the design notes). Its leakage into S0 at 125 C, a few nA against Q1's 3.9 uA, is therefore not simulated.
+Every row simulates the six blocks from their extraction (Magic, capacitance only). The benches include `benches/include/blora_wired.inc`, the top level with the capacitance of the routes between blocks, which `scripts/route_loads.tcl` writes from the extraction of the macro's straps, tracks and ring alone. Every MOS device of a schematic carries the drain and source areas and perimeters of its drawn diffusion. The p-well to deep n-well junction is in neither netlist as a diode: Magic extracts it as 0.94 pF from S0 to VDD, and the kit's diode model breaks the operating point in ngspice (see the design notes). Its leakage into S0 at 125 C, a few nA against Q1's 3.9 uA, is therefore not simulated.
 
-The schematic of blora_core writes each stack device as one instance with nf, while the layout has one device a finger. ngspice picks the model bin from an instance's total width, so the schematic core differs from the extracted one by about 8 mV of VCORE at ss_cold and ff_hot (same at tt). The extracted figures are the ones reported.
+The schematics of the generator, the OTA, the start-up, the buffer and the control block write their devices as they are drawn. The schematic of blora_core writes each stack device as one instance with nf, while the layout has one device a finger. ngspice picks the model bin from an instance's total width, so a run on the core's schematic differs from its extraction by about 8 mV of VCORE at ss_cold and ff_hot (the same at tt). No row runs the core's schematic.
 
 ## Layout
 
-The core is drawn by `layout/blora_core.tcl`, one Magic script that places the kit's generated devices in rows and joins them with straight straps. It measures 135 um by 109 um (14,793 um2).
+Each block is drawn by its own Magic script in `layout/` from the kit's device generators, with the helpers in `layout/draw.tcl`, and `layout/blora.tcl` assembles the macro from the six block cells. The macro measures 295.85 um by 149.03 um (0.0441 mm2).
 
-![core layout](doc/blora_core_layout.png)
+![macro layout](doc/blora_layout.png)
 
-- The SCCT stack fills the left side in five rows, stage 1 at the bottom. Each row holds its down device, with a dummy finger at its left end, beside its up device in three or four sub-rows with a dummy finger at the right end, and its start-up clamp.
-- The stack sits in one p-well over deep n-well, with a p-well tie ring and tie strips between rows to S0, and an n-well ring over the deep n-well edge to VDD. Q1 sits below the stack's lower left corner.
-- The mirror array on the right holds the 39 W = 2, L = 4 units in 13 rows of three. Every feed's units sit in pairs about the centre unit (stage 3's fixed unit), and the six trim units pair with each other. A ring of 36 dummies with their gates at VDD surrounds the array, and the trim and mode switches sit in one row beneath it.
-- Sixteen metal-1 bus columns join the stack to the array. The 10 pF MIM capacitor (nine units) lies over the stack and the bus, with only li, metal 1 and metal 2 under it.
+- blora_core (135 um by 109 um). The SCCT stack fills the left side in five rows in one p-well over deep n-well, with Q1 below its lower left corner. The 39 mirror units sit in a common-centroid array with a ring of 36 dummies, and the 10 pF MIM lies over the stack and the bus.
+- blora_bias (85 um by 85 um). The 16, 24, 8 and 24 unit feeds and the NG unit form one 17 by 7 array with a dummy ring, every feed point-symmetric about the NG unit at its centre. The pair XNA/XNB and the lifters XLA/XLB alternate in three rows about one centre, and the triode SCCT and the gate diode sit side by side with a dummy at each end. Its 22.6 pF of MIM is stacked (cap_mim_m3_2 over cap_mim_m3_1) over the devices, with the gate filter's lower plate on XA.
+- blora_ota (56 um by 37 um) and blora_startup (29 um by 23 um). The OTA's input pair stands in pairs about its centre (PP NN NN PP) and its mirror load in four rows of units with each feed's pairs crossed between rows, both with dummy end fingers. The start-up holds its NMOS devices in two rows beside its PMOS devices and the timer MIM.
+- blora_buffer (64 um by 65 um). The input pair is split into interleaved fingers with end dummies, the mirror load is matched the same way, and the tail and feed units share one array. The 11 pF Miller capacitor is stacked over the devices.
+- blora_ctrl (55 um by 14 um). Its gates stand in one row.
+- Macro. The core sits on the left, the control block, the start-up and the OTA in the bottom row, and the generator and the buffer above them, with the buffer beside the VREF pin. Straight metal-2 stubs join each block's pads to metal-3 tracks in the channel between the rows, at the heights of the core's pads for the core's own nets. The script packs the other nets into the lowest free heights and moves blocks in 0.1 um steps until no two stubs of different nets meet. VDD and VSS run as two metal-4 rings with a strap into each block. EN, MODE and TRIM0 to TRIM5 leave at the bottom edge on metal 2 and VREF at the right edge on metal 3.
 
-`make core` checks it with `signoff/blora_core.toml`: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and VCORE of the extracted core alone (benches/core.sp, PB from a mirror diode fed with 100 nA) inside 1.17 to 1.33 V at every corner. Its planted fault leaves out the deep n-well, so the stack's body falls onto the substrate, and LVS catches it.
+Each block has a configuration of kind analog with one row on that block alone, and signoff judges its DRC (the kit's KLayout deck and Magic's full rules), its LVS and its row on the extraction.
+
+| configuration | cells | row | bench |
+|---|---|---|---|
+| `signoff/blora_core.toml` | blora_core | core_vcore, VCORE inside 1.17 to 1.33 V | `benches/core.sp`, PB from a mirror diode at 100 nA |
+| `signoff/blora_gen.toml` | blora_startup, blora_bias, blora_ota | gen_start, at most 300 us | `benches/gen.sp`, the three cells wired as at the top level, PB loaded by one mirror unit, I_B within 1% after a 10 us ramp |
+| `signoff/blora_buffer.toml` | blora_buffer | buffer_alone_pm, at least 45 deg | `benches/buffer.sp`, unity gain into 100 pF, the worse mode |
+| `signoff/blora_ctrl.toml` | blora_ctrl | ctrl_levels, no wrong output | `benches/ctrl.sp`, each output loaded as at the top level, pins through 1 kohm |
+| `signoff/blora_top.toml` | blora (the macro) | top_vref, 1.17 to 1.33 V | `benches/top.sp`, the flat extraction of the macro after start-up into 100 pF |
+
+The macro's configuration lists the macro alone, so its LVS covers the routes between blocks. Its schematic, `build/views/blora_top.spice`, holds the six block subcircuits and the top level, and `make views` writes it from `cells/`. Its LEF is checked by signoff's LEF group. Planted faults: the core's leaves out the deep n-well and the macro's leaves the buffer's PB pad unstrapped, and LVS catches both.
 
 ## Benches
 

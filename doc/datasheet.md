@@ -200,23 +200,44 @@ Three curves of the grid are over their limit: level 6 at full rate at ss_cold, 
 
 ## Area
 
-The drawn core measures 135 um by 109 um, 14,793 um2, by signoff's figure for `signoff/blora_core.toml` in run A. The other blocks are not drawn. Their areas below are estimates by `scripts/area_estimate.tcl` from the schematics: each MOS counts W x (L + 1 um), a gate with one contacted strip on each side, and the core's own ratio of drawn area to that sum (2.42) is applied to the other blocks. MIM capacitors can lie over a block's devices, so a block takes the larger of its device estimate and its MIM area.
+Every block is drawn by its own Magic script in `layout/` and the macro is assembled from them by `layout/blora.tcl`. The macro measures 295.85 um by 149.03 um, 44,089 um2 (0.0441 mm2) by signoff's figure for `signoff/blora_top.toml` in run A. The block sizes below are the bounding boxes of their GDS.
 
-| block | devices (um2) | MIM (um2) | area (um2) | basis |
+| block | size (um) | area (um2) | set by |
+|---|---|---|---|
+| blora_core | 135.3 x 109.3 | 14,793 | SCCT stack, mirror array and 10 pF MIM over them |
+| blora_bias | 85.0 x 85.1 | 7,238 | 22.6 pF of stacked MIM over the devices |
+| blora_buffer | 64.3 x 65.0 | 4,180 | 11 pF stacked Miller MIM over the devices |
+| blora_ota | 55.9 x 37.2 | 2,079 | common-centroid pair and load rows |
+| blora_ctrl | 55.2 x 14.0 | 773 | one row of gates |
+| blora_startup | 29.4 x 22.6 | 664 | timer MIM and the kick devices |
+| blocks together | | 29,727 | |
+
+The rest of the macro is the routing channel between the two rows of blocks (about 17 um high), the gaps between blocks and the supply ring. The plan's aim of 0.040 mm2 is missed by 10%, and the 0.045 mm2 budget is met.
+
+![macro layout](blora_layout.png)
+
+The macro as assembled by `layout/blora.tcl`, plotted by `make layout-png` from the GDS that `make macro` writes. The core is on the left with Q1 at its lower left corner. The generator (centre top) and the buffer (right top) carry their stacked MIM plates, and the control block, the start-up and the OTA sit in the bottom row. The channel between the rows holds the metal-3 tracks, and the VDD and VSS rings run on metal 4.
+
+## Integration
+
+BLORA is placed as the hard macro blora. `make macro` writes its GDS and a LEF abstract (`build/gds/blora.gds`, `build/gds/blora.lef`), and `cells/blora.sym` is its xschem symbol, with the pins in the order of `cells/blora.spice`. Magic writes the LEF from the drawn macro with its inside hidden as obstructions, and it passes signoff's LEF checks in `signoff/blora_top.toml`.
+
+| pin | layer | edge | position (um) | width (um) |
 |---|---|---|---|---|
-| blora_core | 6120 | 4900 | 14793 | drawn |
-| blora_bias | 3417 | 11200 | 11200 | MIM area |
-| blora_ota | 936 | 0 | 2262 | devices x 2.42 |
-| blora_startup | 113 | 64 | 273 | devices x 2.42 |
-| blora_buffer | 1741 | 5506 | 5506 | MIM area |
-| blora_ctrl | 101 | 0 | 244 | devices x 2.42 |
-| whole IP | | | 34278 | sum of the blocks, routing between them not included |
+| EN | metal 2 | bottom | x = 149.62 | 0.32 |
+| MODE | metal 2 | bottom | x = 162.07 | 0.32 |
+| TRIM0 to TRIM5 | metal 2 | bottom | x = 167.35 to 193.75, 5.28 apart | 0.32 |
+| VREF | metal 3 | right | y = 44.20 | 0.32 |
+| VDD | metal 4 | top | outer ring, the whole top side | 1.2 |
+| VSS | metal 4 | bottom | inner ring, the whole bottom side | 1.2 |
 
-The whole IP is therefore about 0.034 mm2 before the routes between blocks. The generator's 22.4 pF of MIM (on PB and in its gate filter) sets its size, and the buffer's Miller capacitor sets the buffer's.
+Positions are pin centres from the macro's lower left corner, as in its LEF.
 
-![core layout](blora_core_layout.png)
-
-The core as drawn by `layout/blora_core.tcl`, plotted by `make layout-png` from the GDS that `make layout` writes. The SCCT stack in its isolated p-well is on the left with Q1 below it, the bus columns in the middle, and the mirror array with its dummy ring and the switch row on the right. The MIM capacitor lies over the stack and the bus.
+- Supplies. VDD is the outer ring and VSS the inner ring, both 1.2 um wide on metal 4 and 0.6 um apart. The chip's grid should reach both rings from metal 5 through via 4 wherever the rings are free of the metal-5 obstruction, which covers the generator and the buffer. The supply current is at most 30 uA, so the ring's width is set by the drawing rules rather than by current.
+- Keep-out. Nothing may be routed over the macro on metal 1 to metal 4, and nothing on metal 5 over the generator and the buffer, whose MIM plates use metal 5 (the LEF's obstruction). VREF must leave on metal 3 from the right edge and should not run beside a switching line, because its 100 pF load is the only filter after the buffer.
+- Inputs. EN, MODE and TRIM are static levels of VDD. A pin that is not driven must be tied at the top level, because the macro holds no pull resistor.
+- VREF. The ADC's 100 pF must be placed at the macro's VREF pin, with its ground return on VSS.
+- Substrate. Q1's collector is the substrate, so the macro's VSS and the substrate taps around it must be the same net.
 
 ## Not met, not drawn or not verified
 
