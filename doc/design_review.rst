@@ -159,8 +159,12 @@ The table keeps each finding, the change made to the plan and what covers it now
      - Low-power supply current is 7.67 uA at tt against 8 uA, a 4% margin, because the
        generator draws 2.1 uA in low power and its current ratio is 3.74 rather than 4.
      - minor
-     - None yet. A 7 to 10% longer low-power triode extension would restore the ratio of 4.
-     - Row iq_low.
+     - XR2 lengthened to W = 0.75 um, L = 13.82 um and drawn so. The mode ratio of I_B is 4.00
+       at tt, 3.58 at ss_cold and 4.20 at ff_hot (biasline bench, extracted). An XR1-wide XR2
+       held the ratio at 3.96 to 4.00 but left a 5.8 mV mode step at ss_cold (design note on the
+       mode ratio).
+     - Row iq_low (7.18 uA at tt). Row mode_level_step (3.56, 2.16 and 4.27 mV at tt, ss_cold
+       and ff_hot), rows bias_mismatch_low and tc_low.
    * - 20
      - The gate filter of finding 16 is a new path in the generator, so it was reviewed on its
        own. After EN returns at ss, -40 C and 5.5 V in low power, G reaches 1.58 V (1.74 V
@@ -168,16 +172,19 @@ The table keeps each finding, the change made to the plan and what covers it now
        schematic core. Neither event is measured in low power, and the events bench reads G only
        through the MODE changes.
      - minor
-     - None to the circuit. The margin to 1.8 V is 0.2 V in that run.
-     - Not covered by a row. The events bench would need its EN and dip events in low power and
-       a peak of G over the whole run.
+     - None to the circuit. The events bench now runs EN and the dip in both modes and reads the
+       peak of G over the whole run.
+     - Project row event_stress at 5.5 V: 1.499, 1.566 and 1.391 V at tt, ss_cold and ff_hot.
+       The peak at ss_cold is the EN return in low power. The recovery rows take the worst of
+       both modes.
    * - 21
      - ss_cold runs the MIM at its high corner (2.23 fF/um2), which favours the gate filter. At
        its low corner (1.78 fF/um2) the filter is about 20% smaller, and G in the low-power
        start-up at 5.5 V is estimated at 1.63 to 1.66 V.
      - minor
-     - None.
-     - Not covered. The crossing with low capacitance (ss_rc_low) runs at 2.7 V only.
+     - None. The crossing ss_cold_hv_rc_low (ss, -40 C, 5.5 V, res and cap low) is added.
+     - bias_start at ss_cold_hv_rc_low in make crossings: G peaks at 1.576 V in low power
+       (1.553 V at ss_cold_hv).
    * - 22
      - Above the filter's pole (the gate diode's gm over 9.6 pF, about 50 kHz) G is held to XA,
        which removes the gate path's cancellation of the degeneration and raises the loop gain by
@@ -186,15 +193,19 @@ The table keeps each finding, the change made to the plan and what covers it now
        the first crossing and gives no gain margin.
      - minor
      - None.
-     - Row bias_pm at the three corners. The crossing corners were not rerun with the filter.
+     - Row bias_pm at the three corners (63.6 to 75.3 degrees). bias_loop at the five crossings
+       gives 64.0 to 78.9 degrees. A separate read of the same runs' loop gain found one 0 dB
+       crossing in every case and gain margins of 10.3 to 15.9 dB. The bench itself still reads
+       only the first crossing and prints no gain margin.
    * - 23
      - Above the same pole the gate feeds' current reaches DA through the filter, so fast surges
        in low power see about a third less restoring signal, and the 32 feeds' noise reaches the
        OTA's input at the top of the noise band.
      - minor
      - None.
-     - Recovery rows (events bench). Noise in low power is not covered, the noise bench runs at
-       full rate only.
+     - Recovery rows in both modes (events bench). The noise bench prints the low-power noise,
+       90.3 uVrms at tt, and the stretch row noise_low (60 uVrms) is missed, from a hump near
+       50 kHz at the buffer's low-power crossover (design note on low-power noise).
    * - 24
      - With EN low, XOFFG pulls G down and the filter pulls XA to -0.27 V (low power) or
        -0.19 V (full rate) at ss and -40 C, where nothing discharges it within the 100 us. The
