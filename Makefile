@@ -136,8 +136,9 @@ plot-runs:
 	mkdir -p $(PLOT_RUNS)
 	git log -1 --format='commit %H (%cd)' > $(PLOT_RUNS)/commit
 	date -u '+run %Y-%m-%d %H:%M UTC' >> $(PLOT_RUNS)/commit
-	layout=`sed -n 's/^layout = "\(.*\)"/\1/p' $(PLOT_CONFIG)`; test -s "$$layout" && \
-	    echo "config $(PLOT_CONFIG), blora_core from $$layout (md5 `md5sum < $$layout | cut -c1-32`)" >> $(PLOT_RUNS)/commit
+	for cell in $(BLOCKS); do test -s build/gds/$$cell.gds || exit 1; \
+	    echo "config $(PLOT_CONFIG), $$cell from build/gds/$$cell.gds (md5 `md5sum < build/gds/$$cell.gds | cut -c1-32`)"; \
+	done >> $(PLOT_RUNS)/commit
 	echo "runs: signoff sim $(PLOT_CONFIG) BENCH --corner CORNER SETTINGS --samples 0 -j 1, for every line of doc/plots/*.run" >> $(PLOT_RUNS)/commit
 	git status --short cells benches | sed 's/^/uncommitted: /' >> $(PLOT_RUNS)/commit
 	cat doc/plots/*.run | grep -v '^ *\(#\|$$\)' | sort -u -r | \

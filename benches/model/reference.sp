@@ -14,8 +14,10 @@ VMODEW modew 0 0
 * a tighter tolerance its first low-power point falls to the off state. Each temperature is an
 * operating point of its own at reltol 1e-4, which agrees with 1e-5 to 10 uV where both converge.
 * Since the generator's gate filter, the low-power point at -25 C needs more than the default
-* 100 iterations.
-.option klu reltol=1e-4 itl1=500
+* 100 iterations. With every block extracted, the low-power point at -40 C and level 2 ended in a
+* false solution whose supply current flowed back into VSUP. A 1e12 ohm shunt on every node
+* removes it and moves VREF by about 0.1 mV in low power and 20 uV at full rate.
+.option klu reltol=1e-4 itl1=500 rshunt=1e12
 
 .control
 set num_threads=1

@@ -3,10 +3,11 @@
 BLORA is a resistorless, buffered 1.23 V reference for the sensor-interface ADC of an automotive SKY130 chip. It adds the emitter-base voltage of one vertical PNP (pnp_05v5) to the PTAT drops of five stacked self-cascode composite transistors (SCCTs) of nfet_01v8 in weak inversion. A self-biased current generator sets every current in the IP, a capacitor-released start-up kicks it, and a two-stage Miller buffer drives VREF into the ADC's 100 pF. Seven trim levels set the temperature coefficient, and a low-power mode divides every current by four while keeping VREF within a millivolt.
 
 - 1.230 V at the default level, tt, 27 C
-- TC after trim 18 to 24 ppm/C at full rate over -40 to 125 C at every corner, 20 to 25 ppm/C over 30 mismatch samples
-- 26.3 uA at full rate, 7.7 uA in low power (3.3 V, tt)
-- PSRR 48 dB at 1 kHz, 45 uVrms of noise from 10 Hz to 100 kHz
+- TC after trim 18 to 26 ppm/C at full rate over -40 to 125 C at every corner, 22 to 26 ppm/C over 30 mismatch samples
+- 26.4 uA at full rate, 7.2 uA in low power (3.3 V, tt)
+- PSRR 47 dB at 1 kHz, 45 uVrms of noise from 10 Hz to 100 kHz at full rate
 - no resistor, no external component except the ADC's load
+- one drawn macro of 296 um by 149 um (0.0441 mm2) with its LEF and xschem symbol
 
 ## Block diagram
 
@@ -51,45 +52,47 @@ EN, MODE and TRIM are static CMOS levels of VDD. Any TRIM pattern is legal, beca
 Minimum and maximum are taken over the three corners of the specification: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistance and capacitance) and ff_hot (ff, 5.5 V, 125 C, low resistance and capacitance). Typical is tt. Where a row fixes its own supply, temperature, mode or ramp, the worst value over those settings is given. The default level is 2 and the load is 100 pF.
 
 The source column says what was simulated:
-- extracted: the whole reference in ngspice, with blora_core from its extracted layout and the other five blocks from their schematics with junction areas and estimated wire loads;
+- extracted: the whole reference in ngspice, with all six blocks from their extracted layout and the routes between them from the macro's extraction;
 - schematic: every block from its schematic;
 - model: the real-number model in Icarus, fitted at that corner.
 
-Run A is the CI run of commit b1abd6d (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/blora.toml`, 2026-12-25, SIGNOFF PASS). Run B is `make plots` of the same commit, whose runs are listed in `doc/plots/RUN.md`.
+Run A is the CI run of commit @COMMIT@ (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/blora.toml`, 2026-12-25, SIGNOFF PASS). Run B is `make plots` of commit b1abd6d, before the blocks other than the core were drawn, whose runs are listed in `doc/plots/RUN.md`.
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
 | VREF | default level, after start-up | 1.215 | 1.230 | 1.239 | V | extracted, A |
-| TC, full rate | best level (2 at tt and ff_hot, 1 at ss_cold), box method, -40 to 125 C | 17.9 | 24.1 | 24.1 | ppm/C | extracted, A |
-| TC, low power | at the full-rate level | 22.3 | 22.3 | 37.5 | ppm/C | extracted, A |
-| TC under mismatch | 30 fixed-seed samples at tt, best level each | 19.9 | | 25.4 | ppm/C | extracted, A |
+| TC, full rate | best level (1 at tt and ss_cold, 2 at ff_hot), box method, -40 to 125 C | 18.0 | 25.7 | 25.7 | ppm/C | extracted, A |
+| TC, low power | at the full-rate level | 23.5 | 41.1 | 41.1 | ppm/C | extracted, A |
+| TC under mismatch | 30 fixed-seed samples at tt, best level each | 22.2 | | 26.0 | ppm/C | extracted, A |
 | samples within 80 ppm/C | same 30 samples | | 30 of 30 | | | extracted, A |
-| VREF step between modes | default level, the corner's temperature | 0.08 | 0.59 | 0.59 | mV | extracted, A |
+| VREF step between modes | default level, the corner's temperature | 2.16 | 3.56 | 4.27 | mV | extracted, A |
 | line regulation | 2.7 to 5.5 V at 27 C, full rate | 0.39 | 0.42 | 0.47 | mV/V | extracted, A |
-| PSRR at 1 kHz | full rate | 47.7 | 48.5 | 48.5 | dB | extracted, A |
-| PSRR at 1 kHz | low power, tt only | | 36.9 | | dB | extracted, B |
-| supply current, full rate | 3.3 V, tt only | | 26.3 | | uA | extracted, A |
-| supply current, low power | 3.3 V, tt only | | 7.67 | | uA | extracted, A |
-| supply current, full rate, at the corner's supply | tb bench after start-up | 22.8 | 26.3 | 27.1 | uA | extracted, A |
-| generator current I_B, full rate / low power | the corner's supply and temperature | 82.9 / 24.8 | 100.2 / 26.8 | 106.6 / 27.5 | nA | extracted, A |
-| I_B spread, sigma/mean | 30 samples at tt, 2.7 V, full rate / low power | | 0.059 / 0.070 | | | extracted, A |
-| I_B change over supply | 2.7 to 5.5 V, both modes | 1.06 | 1.06 | 2.10 | % | extracted, A |
-| start-up, VCORE within 1% | from the end of a 10 us ramp to the corner's supply; a 1 ms ramp gives 0 | 37.3 | 118.5 | 205.7 | us | extracted, A |
-| settling, VREF within 0.5% | from the start of a 10 us ramp to 2.7 V, full rate | 171.9 | 209.7 | 235.2 | us | extracted, A |
-| recovery after EN low for 100 us | VREF within 0.5% | 51.6 | 130.9 | 224.5 | us | extracted, A |
-| recovery after a MODE change | worst direction, within 0.5% | 10.8 | 15.5 | 25.1 | us | extracted, A |
-| recovery after a dip to 1.0 V for 200 us | EN high, within 0.5% | 27.0 | 49.0 | 93.9 | us | extracted, A |
-| VREF with EN low | | | 0.03 | 0.54 | uV | extracted, A |
-| buffer phase margin | into 100 pF, worse mode | 51.3 | 55.1 | 59.1 | deg | extracted, A |
-| generator loop phase margin | worse mode | 59.4 | 68.5 | 72.6 | deg | extracted, A |
-| output noise | 10 Hz to 100 kHz, full rate, from .noise, tt only | | 44.5 | | uVrms | extracted, A |
-| largest nfet_01v8 terminal pair, start-up at 5.5 V | full rate, 10 us and 1 ms ramps | 1.12 | 1.24 | 1.43 | V | extracted, A |
-| the same in low power | | 1.37 | 1.48 | 1.59 | V | extracted, A |
-| generator's triode gate through MODE changes | 5.5 V | 1.25 | 1.34 | 1.37 | V | extracted, A |
-| smallest up-device VDS/UT | -40 to 125 C, both modes, every level | 5.82 | 6.33 | 6.83 | | extracted, A |
-| model against transistors, full rate | largest error over -40 to 125 C at the model's chosen level | 0.11 | 0.14 | 0.24 | mV | model and extracted, A |
-| model against transistors, low power | same | 0.20 | 0.20 | 0.53 | mV | model and extracted, A |
-| start-up after EN, VREF within 0.5% | default level, the corner's supply | 54 | 138 | 231 | us | model, A |
+| PSRR at 1 kHz | full rate | 47.1 | 47.9 | 47.9 | dB | extracted, A |
+| PSRR at 1 kHz | low power, tt only | | 36.9 | | dB | extracted core only, B |
+| supply current, full rate | 3.3 V, tt only | | 26.4 | | uA | extracted, A |
+| supply current, low power | 3.3 V, tt only | | 7.18 | | uA | extracted, A |
+| supply current, full rate, at the corner's supply | tb bench after start-up | 22.8 | 26.4 | 27.0 | uA | extracted, A |
+| generator current I_B, full rate / low power | 2.7 V at the corner's temperature | 82.9 / 23.1 | 100.2 / 25.1 | 105.9 / 25.2 | nA | extracted, A |
+| I_B spread, sigma/mean | 30 samples at tt, 2.7 V, full rate / low power | | 0.046 / 0.056 | | | extracted, A |
+| I_B change over supply | 2.7 to 5.5 V, both modes | 1.06 | 1.06 | 2.31 | % | extracted, A |
+| start-up, VCORE within 1% | from the end of a 10 us ramp to the corner's supply; a 1 ms ramp gives 0 to 21 | 39.1 | 129.4 | 228.5 | us | extracted, A |
+| settling, VREF within 0.5% | from the start of a 10 us ramp to 2.7 V, full rate | 186.9 | 230.0 | 259.3 | us | extracted, A |
+| recovery after EN low for 100 us | VREF within 0.5%, worse mode | 89.3 | 186.1 | 295.5 | us | extracted, A |
+| recovery after a MODE change | worst direction, within 0.5% | 12.2 | 17.4 | 19.5 | us | extracted, A |
+| recovery after a dip to 1.0 V for 200 us | EN high, within 0.5%, worse mode | 65.2 | 92.0 | 95.6 | us | extracted, A |
+| VREF with EN low | | | 0.10 | 0.42 | uV | extracted, A |
+| buffer phase margin | into 100 pF, worse mode | 51.5 | 55.1 | 58.9 | deg | extracted, A |
+| generator loop phase margin | worse mode | 63.6 | 70.4 | 73.8 | deg | extracted, A |
+| output noise, full rate | 10 Hz to 100 kHz, from .noise, tt only | | 44.5 | | uVrms | extracted, A |
+| output noise, low power | 10 Hz to 100 kHz, from .noise, tt only | | 90.3 | | uVrms | extracted, A |
+| largest nfet_01v8 terminal pair, start-up at 5.5 V | full rate, 10 us and 1 ms ramps | 1.12 | 1.25 | 1.45 | V | extracted, A |
+| the same in low power | | 1.36 | 1.47 | 1.55 | V | extracted, A |
+| generator's triode gate through MODE changes | 5.5 V | 1.28 | 1.37 | 1.39 | V | extracted, A |
+| the same through EN, MODE and dip events in both modes | 5.5 V | 1.39 | 1.50 | 1.57 | V | extracted, A |
+| smallest up-device VDS/UT | -40 to 125 C, both modes, every level | 5.68 | 6.20 | 6.70 | | extracted, A |
+| model against transistors, full rate | largest error over -40 to 125 C at the model's chosen level | @MF_MIN@ | @MF_TT@ | @MF_MAX@ | mV | model and extracted, A |
+| model against transistors, low power | same | @ML_MIN@ | @ML_TT@ | @ML_MAX@ | mV | model and extracted, A |
+| start-up after EN, VREF within 0.5% | default level, the corner's supply | @MS_MIN@ | @MS_TT@ | @MS_MAX@ | us | model, A |
 
 ## Typical curves
 
@@ -243,13 +246,15 @@ Positions are pin centres from the macro's lower left corner, as in its LEF.
 
 Every row of the specification is met in run A, and `signoff/pending` holds no row. These limits of the release are known:
 
-- Only blora_core is drawn. The generator, its OTA, the start-up, the buffer and the control block are simulated from their schematics with junction areas and estimated wire loads, and their areas above are estimates.
+- The project's stretch row noise_low is missed. Output noise in low power is 90.3 uVrms at tt from 10 Hz to 100 kHz, against the 60 uVrms goal that the full-rate row meets, because of a hump near 50 kHz at the buffer's low-power crossover (design note on low-power noise). The row gates nothing.
+- Three rows keep small margins: en_recovery at ss_cold (295.5 us against 300, set by the EN event in low power), mode_level_step at ff_hot (4.27 mV against 5) and iq_low at tt (7.18 uA against 8). The mode step is about 3.5 mV larger than before the generator's mode ratio was restored to 4, because the core was centred on the old ratio of 3.74.
+- The macro's area of 0.0441 mm2 meets the 0.045 mm2 budget but not the 0.040 mm2 aim.
+- The typical curves and the trim table are from run B, `make plots` of commit b1abd6d, before the blocks other than the core were drawn and before the mode ratio was restored. They were not rerun for this release, so the low-power curves in particular are those of the earlier generator.
 - The p-well to deep n-well junction of the core is extracted as capacitance only, so its leakage into S0 at 125 C (a few nA against Q1's 3.9 uA) is not simulated.
-- The schematic of blora_core writes each stack device as one instance with nf, and ngspice bins it by its total width. It differs from the extracted core by about 8 mV of VCORE at ss_cold and ff_hot. The figures here are from the extraction.
+- The schematic of blora_core writes each stack device as one instance with nf, and ngspice bins it by its total width. A run on the core's schematic differs from its extraction by about 8 mV of VCORE at ss_cold and ff_hot. No row runs it.
+- The generator's loop bench reads only the first 0 dB crossing and prints no gain margin. A separate read of the crossing runs found one crossing and 10.3 to 15.9 dB of gain margin in every case.
 - Low-power PSRR at 1 kHz is 36.9 dB at tt (run B). The specification sets 40 dB at full rate only.
 - In low power VREF turns up by about 2 mV from 110 to 125 C at every level.
-- Low-power supply current is 7.67 uA against 8 uA at tt, because the generator's current ratio between the modes is 3.74 rather than 4.
-- The crossings of the specification's ranges (doc/crossings.md) were last run before the generator's gate filter, and the whole reference's trim bench at the crossing corners before the generator rework.
-- The review of the gate filter left these cases without a bench: the gate's peak after EN and after a supply dip in low power (1.58 V in a single review run at ss, -40 C, 5.5 V), the low-power start-up stress with the MIM at its low corner, the generator's loop at the crossing corners, and output noise in low power.
+- The whole reference's trim bench at the crossing corners (doc/crossings.md) was last run on the first cut.
 - The model is off below 2.0 V of supply and takes its supply dependence from the generator's current and the buffer's offset alone. Its grid at other supplies than the fitted one is not compared with transistors.
 - A production trim procedure and second-order curvature correction are later work.
