@@ -56,7 +56,7 @@ The source column says what was simulated:
 - schematic: every block from its schematic;
 - model: the real-number model in Icarus, fitted at that corner.
 
-Run A is the CI run of commit @COMMIT@ (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/blora.toml`, 2026-12-25, SIGNOFF PASS). Run B is `make plots` of commit b1abd6d, before the blocks other than the core were drawn, whose runs are listed in `doc/plots/RUN.md`.
+Run A is the CI run of commit 9bddd61 (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/blora.toml`, 2026-12-25, SIGNOFF PASS). Run B is `make plots` of commit b1abd6d, before the blocks other than the core were drawn, whose runs are listed in `doc/plots/RUN.md`.
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
@@ -90,9 +90,9 @@ Run A is the CI run of commit @COMMIT@ (`.ci/run` in a clean clone with an empty
 | generator's triode gate through MODE changes | 5.5 V | 1.28 | 1.37 | 1.39 | V | extracted, A |
 | the same through EN, MODE and dip events in both modes | 5.5 V | 1.39 | 1.50 | 1.57 | V | extracted, A |
 | smallest up-device VDS/UT | -40 to 125 C, both modes, every level | 5.68 | 6.20 | 6.70 | | extracted, A |
-| model against transistors, full rate | largest error over -40 to 125 C at the model's chosen level | @MF_MIN@ | @MF_TT@ | @MF_MAX@ | mV | model and extracted, A |
-| model against transistors, low power | same | @ML_MIN@ | @ML_TT@ | @ML_MAX@ | mV | model and extracted, A |
-| start-up after EN, VREF within 0.5% | default level, the corner's supply | @MS_MIN@ | @MS_TT@ | @MS_MAX@ | us | model, A |
+| model against transistors, full rate | largest error over -40 to 125 C at the model's chosen level | 0.14 | 0.15 | 0.27 | mV | model and extracted, A |
+| model against transistors, low power | same | 0.29 | 0.29 | 0.74 | mV | model and extracted, A |
+| start-up after EN, VREF within 0.5% | default level, the corner's supply | 58 | 147 | 244 | us | model, A |
 
 ## Typical curves
 
@@ -179,9 +179,9 @@ The model bench in `signoff/blora.toml` fits every parameter at the corner it ru
 
 | corner | chosen level | model TC, full rate (ppm/C) | transistors TC, full rate (ppm/C) | largest error, full rate (mV) | largest error, low power (mV) | start-up delay / time constant (us) | mode time constant, to low / to full (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 2 | 24.3 | 24.1 | 0.14 | 0.20 | 124.4 / 2.5 | 2.7 / 8.7 |
-| ss_cold | 1 | 18.8 | 17.9 | 0.11 | 0.53 | 213.6 / 3.3 | 2.8 / 8.3 |
-| ff_hot | 2 | 23.4 | 22.9 | 0.24 | 0.20 | 43.5 / 2.0 | 3.0 / 9.4 |
+| tt | 2 | 26.2 | 26.1 | 0.15 | 0.29 | 133.2 / 2.6 | 3.0 / 9.7 |
+| ss_cold | 1 | 18.7 | 17.9 | 0.14 | 0.74 | 226.3 / 3.4 | 3.0 / 9.2 |
+| ff_hot | 2 | 25.1 | 24.7 | 0.27 | 0.30 | 47.3 / 2.0 | 3.3 / 10.9 |
 
 These figures are from run A. The limit is 1.5 mV in each mode at every corner. The largest error is in low power at ss_cold and 125 C, on the upturn of VREF above 110 C. The planted fault of the model bench returns the off trim units into S3 instead of S2, in both the schematic and the layout of the core, so that LVS still matches. Run A caught it through the full-rate row, since stage 3 then carries 31 units at every level where the model's architecture has 24 + N.
 
