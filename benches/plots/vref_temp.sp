@@ -15,8 +15,10 @@ VSUP vdds 0 {vdd}
 VENW enw 0 1
 VMODEW modew 0 0
 .option num_threads=1
-* KLU, as in the trim bench: most points on the extracted core need gmin stepping
-.option klu
+* KLU, as in the trim bench: most points on the extracted core need gmin stepping. With every
+* block extracted, low-power points at tt ended in a false solution whose supply current flowed
+* back into VSUP. A 1e12 ohm shunt on every node removes it, as in the model bench.
+.option klu rshunt=1e12
 
 .control
 set num_threads=1

@@ -187,19 +187,19 @@ These figures are from run A. The limit is 1.5 mV in each mode at every corner. 
 
 `make model CORNER=tt` runs the same bench at one corner, prints the model and the transistors at -40, 27 and 125 C in each mode, and writes the model's VREF over the whole grid of temperature (5 C steps and 27 C), supply (2.7, 3.3, 4.4 and 5.5 V), level and mode to `build/model/grid_tt.txt`, with the box TC of every curve.
 
-The grids of run C (`signoff sim signoff/blora.toml model --corner tt,ss_cold,ff_hot` on commit 129d014, whose model figures equal run A's; the grid files are written by `scripts/model_table.tcl`, the script that `make model` calls) give these box TCs at 3.3 V, each against VREF at 27 C. From 2.7 to 5.5 V the supply moves a TC by at most 2.2, 3.3 and 1.8 ppm/C at tt, ss_cold and ff_hot. Each grid is fitted at its corner's own supply (3.3, 2.7 and 5.5 V), and the other supplies rest on the model's supply coefficients of the generator's current and the buffer's offset.
+The grids of run C (`signoff sim signoff/blora.toml model --corner CORNER -j 1` at tt, ss_cold and ff_hot on commit 6a0742e, whose model figures equal run A's; the grid files are written by `scripts/model_table.tcl`, the script that `make model` calls) give these box TCs at 3.3 V, each against VREF at 27 C. From 2.7 to 5.5 V the supply moves a TC by at most 3.1, 5.5 and 3.9 ppm/C at tt, ss_cold and ff_hot. Each grid is fitted at its corner's own supply (3.3, 2.7 and 5.5 V), and the other supplies rest on the model's supply coefficients of the generator's current and the buffer's offset.
 
 | level | tt, full | tt, low | ss_cold, full | ss_cold, low | ff_hot, full | ff_hot, low |
 |---|---|---|---|---|---|---|
-| 0 | 64.2 | 97.2 | 54.5 | 86.0 | 68.4 | 100.6 |
-| 1 | 26.7 | 48.2 | 19.2 | 36.4 | 31.3 | 52.2 |
-| 2 | 24.4 | 23.1 | 30.5 | 18.4 | 23.8 | 27.6 |
-| 3 | 35.8 | 21.4 | 45.5 | 28.0 | 34.0 | 20.4 |
-| 4 | 48.3 | 28.9 | 60.3 | 37.3 | 43.8 | 27.3 |
-| 5 | 60.0 | 35.9 | 72.1 | 46.0 | 54.7 | 33.4 |
-| 6 | 69.5 | 42.6 | 81.8 | 53.7 | 64.2 | 39.3 |
+| 0 | 64.1 | 88.8 | 54.6 | 78.0 | 68.3 | 93.2 |
+| 1 | 26.7 | 39.5 | 19.2 | 28.2 | 31.3 | 44.6 |
+| 2 | 26.3 | 20.4 | 32.6 | 21.2 | 25.6 | 25.6 |
+| 3 | 37.8 | 24.9 | 47.6 | 32.0 | 35.8 | 23.1 |
+| 4 | 50.2 | 33.3 | 62.4 | 42.5 | 45.8 | 30.8 |
+| 5 | 61.9 | 41.5 | 74.2 | 51.8 | 56.6 | 37.8 |
+| 6 | 71.5 | 48.8 | 83.9 | 59.7 | 66.1 | 44.2 |
 
-Three curves of the grid are over their limit: level 6 at full rate at ss_cold, from 80.9 ppm/C at 4.4 V to 82.3 ppm/C at 2.7 V (80.0 at 5.5 V). Level 6 is never the best level there, so no row of the specification is missed, but a part trimmed to level 6 at ss_cold would be.
+Four curves of the grid are over their limit: level 6 at full rate at ss_cold, from 81.9 ppm/C at 5.5 V to 84.5 ppm/C at 2.7 V. Level 6 is never the best level there, so no row of the specification is missed, but a part trimmed to level 6 at ss_cold would be.
 
 ## Area
 
