@@ -164,4 +164,4 @@ Block benches are in `benches/blocks/` and run at any corner through `benches/bl
 
 ## Open work
 
-`signoff/pending` lists everything that is not met or not built yet, and CI prints it. It is empty at this release. The datasheet's last section lists the known limits: the project's stretch row for low-power noise is missed (90.3 uVrms against 60), three rows keep small margins (EN recovery at ss_cold, the mode step at ff_hot and the low-power supply current), the macro misses its area aim of 0.040 mm2, the typical curves come from an earlier plots run, and the p-well junction's leakage is not simulated. Curvature correction and a production trim procedure are the next work.
+`signoff/pending` lists everything that is not met or not built yet, and CI prints it. It is empty at this release. The datasheet's last section lists the known limits: the project's stretch row for low-power noise is missed (90.3 uVrms against 60), three rows keep small margins (EN recovery at ss_cold, the mode step at ff_hot and the low-power supply current), the macro misses its area aim of 0.040 mm2, and the p-well junction's leakage is not simulated. Curvature correction and a production trim procedure are the next work.

@@ -56,7 +56,7 @@ The source column says what was simulated:
 - schematic: every block from its schematic;
 - model: the real-number model in Icarus, fitted at that corner.
 
-Run A is the CI run of commit 9bddd61 (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/blora.toml`, 2026-12-25, SIGNOFF PASS). Run B is `make plots` of commit b1abd6d, before the blocks other than the core were drawn, whose runs are listed in `doc/plots/RUN.md`.
+Run A is the CI run of commit 9bddd61 (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/blora.toml`, 2026-12-25, SIGNOFF PASS). Run B is `make plots` of the same commit, with its plot bench of VREF over temperature run again with node shunts at commit 743f4e2. Its runs are listed in `doc/plots/RUN.md`.
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Run A is the CI run of commit 9bddd61 (`.ci/run` in a clean clone with an empty 
 | VREF step between modes | default level, the corner's temperature | 2.16 | 3.56 | 4.27 | mV | extracted, A |
 | line regulation | 2.7 to 5.5 V at 27 C, full rate | 0.39 | 0.42 | 0.47 | mV/V | extracted, A |
 | PSRR at 1 kHz | full rate | 47.1 | 47.9 | 47.9 | dB | extracted, A |
-| PSRR at 1 kHz | low power, tt only | | 36.9 | | dB | extracted core only, B |
+| PSRR at 1 kHz | low power, tt only | | 35.7 | | dB | extracted, B |
 | supply current, full rate | 3.3 V, tt only | | 26.4 | | uA | extracted, A |
 | supply current, low power | 3.3 V, tt only | | 7.18 | | uA | extracted, A |
 | supply current, full rate, at the corner's supply | tb bench after start-up | 22.8 | 26.4 | 27.0 | uA | extracted, A |
@@ -96,17 +96,17 @@ Run A is the CI run of commit 9bddd61 (`.ci/run` in a clean clone with an empty 
 
 ## Typical curves
 
-All curves are at tt from run B. The core is simulated from its extraction.
+All curves are at tt from run B, with every block simulated from its extraction.
 
 ![VREF over temperature at every level, full rate](plot_vref_trim_full.png)
 
 ![VREF over temperature at every level, low power](plot_vref_trim_low.png)
 
-VREF turns up by about 2 mV from 110 to 125 C in low power at every level. The generator's current turns up there too, by 1.7% at tt, which accounts for about 0.5 mV of it through Q1. The rest was not traced.
+In low power VREF bends upward above 110 C at every level, by about 2 mV at 125 C against the slope it has from 95 to 110 C. An earlier run traced about 0.5 mV of it to the generator's current, which turns up there too. The rest was not traced.
 
 ![PSRR against frequency](plot_psrr.png)
 
-PSRR at 1 kHz is 48.5 dB at full rate and 36.9 dB in low power. The specification's 40 dB applies at full rate only. The rejection falls to its minimum of about -1 dB near 95 kHz in low power and 330 kHz at full rate, where supply ripple reaches VREF unattenuated, and rises again above as the 100 pF load takes over.
+PSRR at 1 kHz is 47.9 dB at full rate and 35.7 dB in low power. The specification's 40 dB applies at full rate only. The rejection falls to its minimum of about -1 dB near 80 kHz in low power and 320 kHz at full rate, where supply ripple reaches VREF unattenuated, and rises again above as the 100 pF load takes over.
 
 ![Start-up after a 10 us supply ramp](plot_startup.png)
 
@@ -114,9 +114,9 @@ PSRR at 1 kHz is 48.5 dB at full rate and 36.9 dB in low power. The specificatio
 
 ## Trim
 
-TRIM sets how many of the six switched units of stage 3 feed its up device. Fewer units raise the stage's current ratio and so the PTAT slope of VREF. The level is the number of high TRIM lines. Level 2 (000011) is the default and gives the smallest TC at tt and ff_hot, level 1 at ss_cold.
+TRIM sets how many of the six switched units of stage 3 feed its up device. Fewer units raise the stage's current ratio and so the PTAT slope of VREF. The level is the number of high TRIM lines. Level 2 (000011) is the default and gives the smallest TC at ff_hot, and level 1 gives it at tt and ss_cold.
 
-Each step up lowers VREF, by 19 mV from level 0 to 1 and by 3.5 mV from level 5 to 6 at tt, and makes the curve more CTAT. The change of VREF from 27 to 125 C moves by 6.5 mV from level 0 to 1 and by 1.1 mV from level 5 to 6. A part's level can therefore be chosen from VREF at two temperatures at the default level, with the tables below giving what each other level does at each corner. A production trim procedure is not part of this release.
+Each step up lowers VREF, by 19 mV from level 0 to 1 and by 3.4 mV from level 5 to 6 at tt, and makes the curve more CTAT. The change of VREF from 27 to 125 C moves by 6.6 mV from level 0 to 1 and by 1.1 mV from level 5 to 6. A part's level can therefore be chosen from VREF at two temperatures at the default level, with the tables below giving what each other level does at each corner. A production trim procedure is not part of this release.
 
 The tables below are `doc/trim_table.md`, which `make plots` writes with `doc/plots/trim_table.tcl` from run B. Full-rate figures and the low-power VREF at 27 C and TC come from the trim bench (an operating point every 15 C), and the low-power VREF at -40 and 125 C from the plot bench that solves an operating point every 5 C.
 
@@ -124,27 +124,27 @@ The tables below are `doc/trim_table.md`, which `make plots` writes with `doc/pl
 
 | level | full rate, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) | low power, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1.2513 | 1.2595 | 1.2646 | 63.9 | 1.2479 | 1.2584 | 1.2704 | 108.4 |
-| 1 | 1.2365 | 1.2407 | 1.2393 | 25.7 | 1.2333 | 1.2399 | 1.2435 | 49.7 |
-| 2 | 1.2281 | 1.2301 | 1.2253 | 24.1 | 1.2252 | 1.2295 | 1.2291 | 22.3 |
-| 3 | 1.2225 | 1.2229 | 1.2159 | 35.3 | 1.2196 | 1.2225 | 1.2195 | 22.3 |
-| 4 | 1.2182 | 1.2176 | 1.2088 | 46.9 | 1.2155 | 1.2172 | 1.2124 | 29.9 |
-| 5 | 1.2149 | 1.2134 | 1.2033 | 58.1 | 1.2123 | 1.2131 | 1.2069 | 36.5 |
-| 6 | 1.2122 | 1.2100 | 1.1988 | 67.2 | 1.2096 | 1.2098 | 1.2025 | 42.3 |
+| 0 | 1.2513 | 1.2594 | 1.2642 | 62.0 | 1.2455 | 1.2554 | 1.2666 | 101.4 |
+| 1 | 1.2365 | 1.2407 | 1.2389 | 25.7 | 1.2309 | 1.2369 | 1.2393 | 41.1 |
+| 2 | 1.2281 | 1.2301 | 1.2249 | 26.0 | 1.2227 | 1.2266 | 1.2248 | 20.0 |
+| 3 | 1.2224 | 1.2229 | 1.2154 | 37.3 | 1.2172 | 1.2195 | 1.2152 | 26.1 |
+| 4 | 1.2182 | 1.2176 | 1.2084 | 48.8 | 1.2130 | 1.2143 | 1.2081 | 34.0 |
+| 5 | 1.2149 | 1.2134 | 1.2029 | 60.0 | 1.2098 | 1.2101 | 1.2026 | 41.2 |
+| 6 | 1.2122 | 1.2100 | 1.1984 | 69.1 | 1.2072 | 1.2068 | 1.1981 | 47.8 |
 
-The best full-rate level at tt is level 2.
+The best full-rate level at tt is level 1.
 
 ### ss_cold
 
 | level | full rate, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) | low power, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1.2381 | 1.2452 | 1.2491 | 53.4 | 1.2380 | 1.2473 | 1.2581 | 97.5 |
-| 1 | 1.2233 | 1.2265 | 1.2238 | 17.9 | 1.2235 | 1.2289 | 1.2311 | 37.5 |
-| 2 | 1.2150 | 1.2160 | 1.2099 | 30.6 | 1.2154 | 1.2185 | 1.2170 | 19.3 |
-| 3 | 1.2094 | 1.2088 | 1.2004 | 45.1 | 1.2098 | 1.2114 | 1.2071 | 29.6 |
-| 4 | 1.2051 | 1.2035 | 1.1933 | 59.6 | 1.2057 | 1.2062 | 1.2000 | 38.5 |
-| 5 | 1.2018 | 1.1993 | 1.1878 | 70.9 | 1.2025 | 1.2021 | 1.1945 | 46.2 |
-| 6 | 1.1991 | 1.1959 | 1.1833 | 80.2 | 1.1998 | 1.1987 | 1.1900 | 53.2 |
+| 0 | 1.2381 | 1.2452 | 1.2486 | 51.4 | 1.2357 | 1.2444 | 1.2543 | 90.4 |
+| 1 | 1.2233 | 1.2265 | 1.2234 | 18.0 | 1.2211 | 1.2259 | 1.2270 | 28.8 |
+| 2 | 1.2150 | 1.2160 | 1.2094 | 32.7 | 1.2129 | 1.2156 | 1.2125 | 23.1 |
+| 3 | 1.2093 | 1.2088 | 1.1999 | 47.2 | 1.2074 | 1.2085 | 1.2028 | 33.8 |
+| 4 | 1.2051 | 1.2034 | 1.1929 | 61.7 | 1.2033 | 1.2033 | 1.1957 | 43.1 |
+| 5 | 1.2018 | 1.1992 | 1.1873 | 73.0 | 1.2000 | 1.1992 | 1.1902 | 51.4 |
+| 6 | 1.1991 | 1.1958 | 1.1829 | 82.3 | 1.1974 | 1.1958 | 1.1857 | 59.6 |
 
 The best full-rate level at ss_cold is level 1.
 
@@ -152,13 +152,13 @@ The best full-rate level at ss_cold is level 1.
 
 | level | full rate, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) | low power, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1.2641 | 1.2730 | 1.2783 | 67.5 | 1.2571 | 1.2683 | 1.2802 | 110.2 |
-| 1 | 1.2493 | 1.2543 | 1.2532 | 30.5 | 1.2426 | 1.2499 | 1.2537 | 52.9 |
-| 2 | 1.2410 | 1.2437 | 1.2393 | 22.9 | 1.2345 | 1.2396 | 1.2393 | 26.4 |
-| 3 | 1.2353 | 1.2366 | 1.2299 | 32.7 | 1.2290 | 1.2326 | 1.2304 | 21.3 |
-| 4 | 1.2310 | 1.2312 | 1.2229 | 41.6 | 1.2249 | 1.2273 | 1.2231 | 28.3 |
-| 5 | 1.2277 | 1.2270 | 1.2174 | 51.2 | 1.2216 | 1.2232 | 1.2174 | 34.3 |
-| 6 | 1.2250 | 1.2236 | 1.2129 | 60.1 | 1.2190 | 1.2199 | 1.2129 | 39.8 |
+| 0 | 1.2641 | 1.2730 | 1.2779 | 65.9 | 1.2546 | 1.2652 | 1.2768 | 102.8 |
+| 1 | 1.2493 | 1.2542 | 1.2529 | 30.5 | 1.2401 | 1.2469 | 1.2492 | 43.9 |
+| 2 | 1.2409 | 1.2437 | 1.2389 | 24.7 | 1.2320 | 1.2365 | 1.2352 | 23.5 |
+| 3 | 1.2353 | 1.2365 | 1.2295 | 34.5 | 1.2265 | 1.2295 | 1.2254 | 25.1 |
+| 4 | 1.2310 | 1.2312 | 1.2225 | 43.3 | 1.2223 | 1.2243 | 1.2181 | 32.6 |
+| 5 | 1.2277 | 1.2270 | 1.2170 | 52.9 | 1.2191 | 1.2202 | 1.2127 | 39.0 |
+| 6 | 1.2250 | 1.2236 | 1.2125 | 61.8 | 1.2165 | 1.2168 | 1.2082 | 45.7 |
 
 The best full-rate level at ff_hot is level 2.
 
@@ -187,7 +187,7 @@ These figures are from run A. The limit is 1.5 mV in each mode at every corner. 
 
 `make model CORNER=tt` runs the same bench at one corner, prints the model and the transistors at -40, 27 and 125 C in each mode, and writes the model's VREF over the whole grid of temperature (5 C steps and 27 C), supply (2.7, 3.3, 4.4 and 5.5 V), level and mode to `build/model/grid_tt.txt`, with the box TC of every curve.
 
-The grids of run C (`signoff sim signoff/blora.toml model --corner CORNER -j 1` at tt, ss_cold and ff_hot on commit 6a0742e, whose model figures equal run A's; the grid files are written by `scripts/model_table.tcl`, the script that `make model` calls) give these box TCs at 3.3 V, each against VREF at 27 C. From 2.7 to 5.5 V the supply moves a TC by at most 3.1, 5.5 and 3.9 ppm/C at tt, ss_cold and ff_hot. Each grid is fitted at its corner's own supply (3.3, 2.7 and 5.5 V), and the other supplies rest on the model's supply coefficients of the generator's current and the buffer's offset.
+The grids of run C (`signoff sim signoff/blora.toml model --corner CORNER -j 1` at tt, ss_cold and ff_hot on commit 9bddd61, whose model figures equal run A's; the grid files are written by `scripts/model_table.tcl`, the script that `make model` calls) give these box TCs at 3.3 V, each against VREF at 27 C. From 2.7 to 5.5 V the supply moves a TC by at most 3.1, 5.5 and 3.9 ppm/C at tt, ss_cold and ff_hot. Each grid is fitted at its corner's own supply (3.3, 2.7 and 5.5 V), and the other supplies rest on the model's supply coefficients of the generator's current and the buffer's offset.
 
 | level | tt, full | tt, low | ss_cold, full | ss_cold, low | ff_hot, full | ff_hot, low |
 |---|---|---|---|---|---|---|
@@ -249,12 +249,11 @@ Every row of the specification is met in run A, and `signoff/pending` holds no r
 - The project's stretch row noise_low is missed. Output noise in low power is 90.3 uVrms at tt from 10 Hz to 100 kHz, against the 60 uVrms goal that the full-rate row meets, because of a hump near 50 kHz at the buffer's low-power crossover (design note on low-power noise). The row gates nothing.
 - Three rows keep small margins: en_recovery at ss_cold (295.5 us against 300, set by the EN event in low power), mode_level_step at ff_hot (4.27 mV against 5) and iq_low at tt (7.18 uA against 8). The mode step is about 3.5 mV larger than before the generator's mode ratio was restored to 4, because the core was centred on the old ratio of 3.74.
 - The macro's area of 0.0441 mm2 meets the 0.045 mm2 budget but not the 0.040 mm2 aim.
-- The typical curves and the trim table are from run B, `make plots` of commit b1abd6d, before the blocks other than the core were drawn and before the mode ratio was restored. They were not rerun for this release, so the low-power curves in particular are those of the earlier generator.
 - The p-well to deep n-well junction of the core is extracted as capacitance only, so its leakage into S0 at 125 C (a few nA against Q1's 3.9 uA) is not simulated.
 - The schematic of blora_core writes each stack device as one instance with nf, and ngspice bins it by its total width. A run on the core's schematic differs from its extraction by about 8 mV of VCORE at ss_cold and ff_hot. No row runs it.
 - The generator's loop bench reads only the first 0 dB crossing and prints no gain margin. A separate read of the crossing runs found one crossing and 10.3 to 15.9 dB of gain margin in every case.
-- Low-power PSRR at 1 kHz is 36.9 dB at tt (run B). The specification sets 40 dB at full rate only.
-- In low power VREF turns up by about 2 mV from 110 to 125 C at every level.
+- Low-power PSRR at 1 kHz is 35.7 dB at tt (run B). The specification sets 40 dB at full rate only.
+- In low power VREF bends upward by about 2 mV above 110 C at every level, not yet traced in full.
 - The whole reference's trim bench at the crossing corners (doc/crossings.md) was last run on the first cut.
 - The model is off below 2.0 V of supply and takes its supply dependence from the generator's current and the buffer's offset alone. Its grid at other supplies than the fitted one is not compared with transistors.
 - A production trim procedure and second-order curvature correction are later work.
