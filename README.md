@@ -110,7 +110,7 @@ The schematics of the generator, the OTA, the start-up, the buffer and the contr
 
 ## Layout
 
-Each block is drawn by its own Magic script in `layout/` from the kit's device generators, with the helpers in `layout/draw.tcl`, and `layout/blora.tcl` assembles the macro from the six block cells. The macro measures 295.85 um by 149.03 um (0.0441 mm2).
+Each block is drawn by its own Magic script in `layout/` from the kit's device generators, with the drawing procedures in `layout/draw.tcl`, and `layout/blora.tcl` assembles the macro from the six block cells. The macro measures 295.85 um by 149.03 um (0.0441 mm2).
 
 ![macro layout](doc/blora_layout.png)
 
