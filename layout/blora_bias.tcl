@@ -40,31 +40,7 @@ set channel {DA 44.3 DB 44.9 GT 45.5 GX 46.1 NG 46.7 VDD 47.3}
 # DRAWING HELPERS
 source [file join [file dirname [info script]] draw.tcl]
 
-# generated cell placed in an orientation, by the point of its own origin
-proc turned {type orient x y args} {
-    global made
-    set key [list $type {*}$args]
-    if {![dict exists $made $key]} {
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$type scratch {*}$args
-        dict set made $key [instance list celldef scratch]
-        select cell scratch
-        delete
-    }
-    box 0 0 0 0
-    getcell [dict get $made $key] $orient child 0 0 parent [microns $x] [microns $y]
-}
 
-proc strip {x0 l i} { return [expr {$x0 + $i * ($l + 0.29)}] }
-proc gatex {x0 l i} { return [expr {$x0 + ($i + 0.5) * ($l + 0.29)}] }
-
-# MOS by its first strip and the bottom of its diffusion, gate contacts on the top or bottom
-proc mos {type w l nf x0 yb side} {
-    set lift [expr {[string match pfet* $type] ? 0.18 : 0.155}]
-    if {$side eq "bottom"} { set lift [expr {-$lift}] }
-    cell $type [expr {$x0 + $nf * ($l + 0.29) / 2.0}] [expr {$yb + $w / 2.0 + $lift}] \
-        w $w l $l nf $nf guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]
-}
 
 # centre height of the gate contacts above or below the diffusion
 proc band {type w yb {side top}} {
@@ -93,14 +69,6 @@ proc track {l x0 y strips {x1 {}}} {
     hline metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
 }
 
-# tap bar with contacts and local interconnect
-proc tapbar {type x0 y0 x1 y1} {
-    rect $type $x0 $y0 $x1 $y1
-    rect locali $x0 $y0 $x1 $y1
-    set inx [expr {min(0.2, ($x1 - $x0 - 0.17) / 2.0)}]
-    set iny [expr {min(0.2, ($y1 - $y0 - 0.17) / 2.0)}]
-    rect ${type}c [expr {$x0 + $inx}] [expr {$y0 + $iny}] [expr {$x1 - $inx}] [expr {$y1 - $iny}]
-}
 proc mcons {x0 y0 x1 y1} { rect mcon $x0 $y0 $x1 $y1 }
 
 # metal 4 plate down to metal 2 through a metal 3 island

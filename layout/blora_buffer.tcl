@@ -5,17 +5,6 @@
 # DRAWING HELPERS
 source [file join [file dirname [info script]] draw.tcl]
 
-# MOS with its gate contacts on the top or the bottom side of the diffusion, by its first
-# strip and the bottom of its diffusion
-proc mos {type w l nf x0 yb side} {
-    set lift [expr {[string match pfet* $type] ? 0.18 : 0.155}]
-    if {$side eq "bottom"} { set lift [expr {-$lift}] }
-    cell $type [expr {$x0 + $nf * ($l + 0.29) / 2.0}] [expr {$yb + $w / 2.0 + $lift}] \
-        w $w l $l nf $nf guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]
-}
-proc strip {x0 l i} { return [expr {$x0 + $i * ($l + 0.29)}] }
-proc gate {x0 l i} { return [expr {$x0 + ($i + 0.5) * ($l + 0.29)}] }
-
 # centre height of the gate contacts
 proc pady {type w yb side} {
     set gap [expr {[string match pfet* $type] ? 0.32 : 0.275}]
@@ -25,8 +14,8 @@ proc pady {type w yb side} {
 # gate contacts i0 to i1 joined on metal 1 at their own height
 proc gateline {type w l x0 yb side i0 i1} {
     set y [pady $type $w $yb $side]
-    rect metal1 [expr {[gate $x0 $l $i0] - $l / 2.0 + 0.02}] [expr {$y - 0.115}] \
-        [expr {[gate $x0 $l $i1] + $l / 2.0 - 0.02}] [expr {$y + 0.115}]
+    rect metal1 [expr {[gatex $x0 $l $i0] - $l / 2.0 + 0.02}] [expr {$y - 0.115}] \
+        [expr {[gatex $x0 $l $i1] + $l / 2.0 - 0.02}] [expr {$y + 0.115}]
 }
 
 # metal 1 at the height of a row of gate contacts
@@ -38,8 +27,8 @@ proc tie {type w l x0 yb side i finger} {
     set x [strip $x0 $l $i]
     set edge [expr {$side eq "top" ? $yb + $w - 0.1 : $yb + 0.1}]
     rect metal1 [expr {$x - 0.115}] [expr {min($edge, $y - 0.115)}] [expr {$x + 0.115}] [expr {max($edge, $y + 0.115)}]
-    rect metal1 [expr {min($x, [gate $x0 $l $finger])}] [expr {$y - 0.115}] \
-        [expr {max($x, [gate $x0 $l $finger])}] [expr {$y + 0.115}]
+    rect metal1 [expr {min($x, [gatex $x0 $l $finger])}] [expr {$y - 0.115}] \
+        [expr {max($x, [gatex $x0 $l $finger])}] [expr {$y + 0.115}]
 }
 
 # strip i run on metal 1 from the diffusion edge to height y
@@ -58,14 +47,6 @@ proc track {l x0 y strips {x1 {}} {x2 {}}} {
     hline metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
 }
 
-# p-tap bar with its contacts on local interconnect
-proc ptap {x0 y0 x1 y1} {
-    rect mvptap $x0 $y0 $x1 $y1
-    rect locali $x0 $y0 $x1 $y1
-    set inx [expr {min(0.2, ($x1 - $x0 - 0.17) / 2.0)}]
-    set iny [expr {min(0.2, ($y1 - $y0 - 0.17) / 2.0)}]
-    rect mvptapc [expr {$x0 + $inx}] [expr {$y0 + $iny}] [expr {$x1 - $inx}] [expr {$y1 - $iny}]
-}
 
 proc pad {x y0 y1 half net} {
     rect metal2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
@@ -120,9 +101,9 @@ foreach i {0 1 3 5 7 9 11 13 15 17 18} { extend 12.5 1 $p6x $p6y $i 57.45 }
 track 1 $p6x [expr {$p6y + 0.6}] {2 4 6 8 10 12 14 16}
 set outtopx [strip $n7x 4 2]
 vline metal2 $outtopx [expr {$n7y + 0.6}] [expr {$p6y + 0.6}]
-via [gate $p6x 1 16] $g2y
+via [gatex $p6x 1 16] $g2y
 set spinex 30.0
-hline metal2 [gate $p6x 1 16] $spinex $g2y
+hline metal2 [gatex $p6x 1 16] $spinex $g2y
 
 # OUT DOWN TO ITS PAD
 vline metal2 $outx 0 [expr {$n7y + 0.6}]
@@ -142,11 +123,11 @@ foreach i {0 1 3 5} { extend 2 4 $tailx 3.0 $i 1.95 }
 track 4 $tailx 4.5 {2 4 6 7} 44.78
 
 mos nfet_g5v0d10v5 2 4 3 $nx 7.0 bottom
-padwire [gate $nx 4 1] [gate $nx 4 2] [pady nfet 2 7.0 bottom]
+padwire [gatex $nx 4 1] [gatex $nx 4 2] [pady nfet 2 7.0 bottom]
 tie nfet 2 4 $nx 7.0 bottom 0 0
 tie nfet 2 4 $nx 7.0 bottom 3 2
 track 4 $nx 7.5 {0 1} 11.6
-vline metal1 [gate $nx 4 1] [pady nfet 2 3.0 top] [pady nfet 2 7.0 bottom]
+vline metal1 [gatex $nx 4 1] [pady nfet 2 3.0 top] [pady nfet 2 7.0 bottom]
 
 mos nfet_g5v0d10v5 2 4 7 $tailx 11.0 bottom
 gateline nfet 2 4 $tailx 11.0 bottom 1 5
@@ -158,7 +139,7 @@ foreach i {0 1 3 5} {
     extend 2 4 $tailx 11.0 $i 14.0
     rect mcon [expr {[strip $tailx 4 $i] - 0.085}] 13.765 [expr {[strip $tailx 4 $i] + 0.085}] 13.935
 }
-vline metal1 [gate $tailx 4 3] [pady nfet 2 11.0 bottom] $nby
+vline metal1 [gatex $tailx 4 3] [pady nfet 2 11.0 bottom] $nby
 vline metal2 11.6 1.95 7.5
 via 11.6 1.95
 
@@ -173,9 +154,9 @@ tie nfet 30 3 $pairx $pairy bottom 6 5
 set padline [pady nfet 30 $pairy bottom]
 set inpy 14.2
 foreach i {1 4} {
-    vline metal1 [gate $pairx 3 $i] $inpy $padline
+    vline metal1 [gatex $pairx 3 $i] $inpy $padline
 }
-hline metal1 [gate $pairx 3 1] $inpx $inpy
+hline metal1 [gatex $pairx 3 1] $inpx $inpy
 via $inpx $inpy
 vline metal2 $inpx 0 $inpy
 pad $inpx 0 1.0 0.3 INP
@@ -238,21 +219,21 @@ hline metal2 7.39 $outx 3.5
 via 10.69 4.5
 vline metal2 10.69 4.5 $nby
 via 10.69 $nby
-rect metal1 [gate 6.6 0.5 0] 5.16 [gate 9.9 0.5 0] 5.39
-via [gate 6.6 0.5 0] [pady nfet 2 3.0 top]
+rect metal1 [gatex 6.6 0.5 0] 5.16 [gatex 9.9 0.5 0] 5.39
+via [gatex 6.6 0.5 0] [pady nfet 2 3.0 top]
 
 # CONTROL LINES
 set enaby [pady pfet 2 $feedy top]
 vline metal2 $enabx 0 $enaby
-hline metal2 $enabx [gate 6.6 0.5 0] [pady nfet 2 3.0 top]
-hline metal2 $enabx [gate 5.0 0.5 0] $enaby
-via [gate 5.0 0.5 0] $enaby
+hline metal2 $enabx [gatex 6.6 0.5 0] [pady nfet 2 3.0 top]
+hline metal2 $enabx [gatex 5.0 0.5 0] $enaby
+via [gatex 5.0 0.5 0] $enaby
 pad $enabx 0 1.0 0.3 ENA_B
 set enay 61.5
-vline metal1 [gate 24.8 0.5 0] [pady pfet 1 $feedy top] $enay
-via [gate 24.8 0.5 0] $enay
+vline metal1 [gatex 24.8 0.5 0] [pady pfet 1 $feedy top] $enay
+via [gatex 24.8 0.5 0] $enay
 vline metal2 $enax 0 $enay
-hline metal2 $enax [gate 24.8 0.5 0] $enay
+hline metal2 $enax [gatex 24.8 0.5 0] $enay
 pad $enax 0 1.0 0.3 ENA
 set pby 62.4
 vline metal1 15.0 $enaby $pby
@@ -297,20 +278,20 @@ vline metal2 $spinex $g2y 60.7
 # VSS on p-tap strips below the tail array and above XN7, VDD on n-tap strips above XP6
 # and between the mirror rows
 foreach {x0 x1 y} [list 5.5 43.5 1.95 5.5 37.2 41.95] {
-    ptap $x0 [expr {$y - 0.35}] $x1 [expr {$y + 0.35}]
+    tapbar mvptap $x0 [expr {$y - 0.35}] $x1 [expr {$y + 0.35}]
     rect mcon [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
     rect metal1 $vssx [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
     via $vssx $y
 }
 # Latch-up: every n-diffusion within 15 um of a tap. Bars on local interconnect below XN7 and
 # about the pair, all to VSS.
-ptap 5.5 13.55 36.3 14.15
+tapbar mvptap 5.5 13.55 36.3 14.15
 rect mcon 5.7 13.765 6.0 13.935
 rect metal1 $vssx 13.7 6.1 14.0
 via $vssx 13.85
-ptap 36.6 15.5 37.2 46.2
-ptap 36.6 45.6 59.25 46.2
-ptap 58.65 15.5 59.25 46.2
+tapbar mvptap 36.6 15.5 37.2 46.2
+tapbar mvptap 36.6 45.6 59.25 46.2
+tapbar mvptap 58.65 15.5 59.25 46.2
 rect nwell 4.4 42.8 30.3 61.0
 rect nwell 30.2 46.6 64.3 54.6
 foreach {x0 x1 y} [list 5.5 29.5 57.45 31.0 63.8 50.25] {

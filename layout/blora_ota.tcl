@@ -55,13 +55,6 @@ proc lift {x yb w band} {
 proc liftleft {x yb w band} {
     rect metal1 [expr {$x - 0.3}] [expr {$yb + $w - 0.1}] [expr {$x + 0.115}] [expr {$band + 0.115}]
 }
-proc tap {type x0 y0 x1 y1} {
-    rect $type $x0 $y0 $x1 $y1
-    rect locali $x0 $y0 $x1 $y1
-    rect ${type}c [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
-    rect mcon [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
-    rect metal1 $x0 $y0 $x1 $y1
-}
 
 snap internal
 load blora_ota

@@ -21,13 +21,6 @@ proc drop {x yb y} {
 proc tie {x yb rail} {
     rect metal1 [expr {$x - 0.115}] [expr {$rail - 0.1}] [expr {$x + 0.115}] [expr {$yb + 0.1}]
 }
-proc tap {type x0 y0 x1 y1} {
-    rect $type $x0 $y0 $x1 $y1
-    rect locali $x0 $y0 $x1 $y1
-    rect ${type}c [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
-    rect mcon [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
-    rect metal1 $x0 $y0 $x1 $y1
-}
 
 snap internal
 load blora_startup

@@ -18,7 +18,7 @@ proc pin {layer x y net} {
 
 # Generated cells are made once for each parameter set and placed by their origin.
 set made {}
-proc cell {type x y args} {
+proc generated {type args} {
     global made
     set key [list $type {*}$args]
     if {![dict exists $made $key]} {
@@ -28,15 +28,50 @@ proc cell {type x y args} {
         select cell scratch
         delete
     }
-    box 0 0 0 0
-    getcell [dict get $made $key] child 0 0 parent [microns $x] [microns $y]
+    return [dict get $made $key]
 }
+proc cell {type x y args} {
+    box 0 0 0 0
+    getcell [generated $type {*}$args] child 0 0 parent [microns $x] [microns $y]
+}
+proc turned {type orient x y args} {
+    box 0 0 0 0
+    getcell [generated $type {*}$args] $orient child 0 0 parent [microns $x] [microns $y]
+}
+
+# MOS by its first strip and the bottom of its diffusion, gate contacts on the top or bottom
+proc mos {type w l nf x0 yb side} {
+    set lift [expr {[string match pfet* $type] ? 0.18 : 0.155}]
+    if {$side eq "bottom"} { set lift [expr {-$lift}] }
+    cell $type [expr {$x0 + $nf * ($l + 0.29) / 2.0}] [expr {$yb + $w / 2.0 + $lift}] \
+        w $w l $l nf $nf guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]
+}
+proc strip {x0 l i} { return [expr {$x0 + $i * ($l + 0.29)}] }
+proc gatex {x0 l i} { return [expr {$x0 + ($i + 0.5) * ($l + 0.29)}] }
 
 # MOS by its first strip and the bottom of its diffusion, gate contacts on top
 proc fet {type w l nf x0 yb} {
     set lift [expr {[string match pfet* $type] ? 0.18 : 0.155}]
     cell $type [expr {$x0 + $nf * ($l + 0.29) / 2.0}] [expr {$yb + $w / 2.0 + $lift}] \
         w $w l $l nf $nf guard 0 topc 1 botc 0
+}
+
+# tap bar with its contacts on local interconnect
+proc tapbar {type x0 y0 x1 y1} {
+    rect $type $x0 $y0 $x1 $y1
+    rect locali $x0 $y0 $x1 $y1
+    set inx [expr {min(0.2, ($x1 - $x0 - 0.17) / 2.0)}]
+    set iny [expr {min(0.2, ($y1 - $y0 - 0.17) / 2.0)}]
+    rect ${type}c [expr {$x0 + $inx}] [expr {$y0 + $iny}] [expr {$x1 - $inx}] [expr {$y1 - $iny}]
+}
+
+# tap with its contacts up to metal 1
+proc tap {type x0 y0 x1 y1} {
+    rect $type $x0 $y0 $x1 $y1
+    rect locali $x0 $y0 $x1 $y1
+    rect ${type}c [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
+    rect mcon [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
+    rect metal1 $x0 $y0 $x1 $y1
 }
 
 # tap ring with its contacts and local interconnect
