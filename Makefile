@@ -82,8 +82,8 @@ open-top:
 	tclsh scripts/open_top.tcl benches/include/open_top.inc
 
 layout-png:
-	$(PYTHON_EXE) layout/plot_core.py build/gds/blora_core.gds doc/blora_core_layout.png
-	$(PYTHON_EXE) layout/plot_macro.py build/gds/blora.gds doc/blora_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py core build/gds/blora_core.gds doc/blora_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py macro build/gds/blora.gds doc/blora_layout.png
 
 # fit and comparison at one corner, then the model's table and its whole grid
 MODEL_RUNS := build/model
