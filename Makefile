@@ -68,14 +68,16 @@ macro: layout
 views: macro
 	mkdir -p build/views
 	cat $(foreach cell,$(BLOCKS),cells/$(cell).spice) cells/blora.spice > build/views/blora_top.spice
-	$(MAGIC) scripts/route_loads.tcl build/views/blora_wired.inc < /dev/null > build/views/route_loads.log 2>&1 || \
-	    { tail -20 build/views/route_loads.log; exit 1; }
+	rm -f build/views/blora_wired.inc
+	$(MAGIC) scripts/route_loads.tcl build/views/blora_wired.inc < /dev/null > build/views/route_loads.log 2>&1 && \
+	    test -s build/views/blora_wired.inc || { tail -20 build/views/route_loads.log; exit 1; }
 	tclsh scripts/open_top.tcl build/views/open_top.inc
 
 # the committed copies, after a change to the top level or the macro
 wires: macro
-	$(MAGIC) scripts/route_loads.tcl benches/include/blora_wired.inc < /dev/null > build/gds/route_loads.log 2>&1 || \
-	    { tail -20 build/gds/route_loads.log; exit 1; }
+	rm -f benches/include/blora_wired.inc
+	$(MAGIC) scripts/route_loads.tcl benches/include/blora_wired.inc < /dev/null > build/gds/route_loads.log 2>&1 && \
+	    test -s benches/include/blora_wired.inc || { tail -20 build/gds/route_loads.log; exit 1; }
 	tclsh scripts/open_top.tcl benches/include/open_top.inc
 
 open-top:

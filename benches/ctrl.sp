@@ -53,7 +53,8 @@ XDUT vdd 0 en mode trim0 trim1 trim2 trim3 trim4 trim5 run ena ena_b lp lp_b
 
 * LOADS
 * The gates that each output drives in the blocks' netlists, as the same devices with drain,
-* source and body on their own rail, and the route loads of the top level's wired netlist.
+* source and body on their own rail. Every output also carries 30 fF, above the largest route
+* load that the macro's extraction gives any of them (21 fF on ENA_B).
 * ENA: the generator's PB pull-up
 XLENA1 vdd ena vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 CLENA ena 0 30f
@@ -74,12 +75,16 @@ XLLPB1 vdd lp_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps
 XLLPB2 0 lp_b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 XLLPB3 vdd lp_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XLLPB4 vdd lp_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+CLLP lp 0 30f
+CLLPB lp_b 0 30f
 * BENA: the buffer's G2 pull-up
 XLBENA1 vdd bena vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+CLBENA bena 0 30f
 * BENA_B: the buffer's feed switch, NB pull-down and output discharge
 XLBENAB1 vdd bena_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XLBENAB2 0 bena_b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XLBENAB3 0 bena_b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+CLBENAB bena_b 0 30f
 * TB0..TB5 and TBB0..TBB5: one trim switch of the core each
 XLTB0 vdd tb0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XLTB1 vdd tb1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -93,6 +98,18 @@ XLTBB2 vdd tbb2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=
 XLTBB3 vdd tbb3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XLTBB4 vdd tbb4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XLTBB5 vdd tbb5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+CLTB0 tb0 0 30f
+CLTBB0 tbb0 0 30f
+CLTB1 tb1 0 30f
+CLTBB1 tbb1 0 30f
+CLTB2 tb2 0 30f
+CLTBB2 tbb2 0 30f
+CLTB3 tb3 0 30f
+CLTBB3 tbb3 0 30f
+CLTB4 tb4 0 30f
+CLTBB4 tbb4 0 30f
+CLTB5 tb5 0 30f
+CLTBB5 tbb5 0 30f
 
 .control
 set num_threads=1

@@ -14,9 +14,9 @@ foreach i {0 1 2 3 4 5} {
     dict lappend ports blora_core TB$i TB$i TBB$i TBB$i
     dict lappend ports blora_ctrl TRIM$i TRIM$i TB$i TB$i TBB$i TBB$i
 }
+
 # TRACKS
-# Channel tracks on metal 3, 0.8 um apart. The core's own nets keep the heights of its pads.
-# Every other net takes the lowest height whose tracks lie at least 1 um clear of it along x.
+# channel tracks on metal 3, 0.8 um apart
 set pitch 0.8
 
 # RING

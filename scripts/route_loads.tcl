@@ -8,6 +8,9 @@ foreach cell {blora_core blora_bias blora_buffer blora_startup blora_ota blora_c
     select cell ${cell}_0
     delete
 }
+if {[llength [cellname list children blora]] > 0} {
+    error "blocks left in the macro: [cellname list children blora]"
+}
 select top cell
 expand
 file mkdir build/views/routes
