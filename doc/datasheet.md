@@ -56,7 +56,7 @@ The source column says what was simulated:
 - schematic: every block from its schematic;
 - model: the real-number model in Icarus, fitted at that corner.
 
-Run A is the CI run of commit 9bddd61 (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/blora.toml`, 2026-12-25, SIGNOFF PASS). Run B is `make plots` of the same commit, with its plot bench of VREF over temperature run again with node shunts at commit 743f4e2. Its runs are listed in `doc/plots/RUN.md`.
+Run A is the CI run of commit 914c8ff (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/blora.toml`, 2026-12-25, SIGNOFF PASS), whose figures equal those of the CI run of commit 9bddd61. Run B is `make plots` of commit 9bddd61, with its plot bench of VREF over temperature run again with node shunts at commit 743f4e2. Its runs are listed in `doc/plots/RUN.md`.
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
