@@ -11,20 +11,38 @@ temp_at = $(if $(TEMP),--at temp=$(TEMP))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: tb trimscan mc test unit signoff core layout macro layout-png views wires open-top model crossings clean plots plot-runs plot-docs trim-table
+.PHONY: built tb trimscan mc test unit signoff core layout macro layout-png views wires open-top model crossings clean plots plot-runs plot-docs trim-table
+
+# Block GDS and the built views, made only when one is missing, for the targets that simulate
+built:
+	@missing=0; for cell in $(BLOCKS); do test -s build/gds/$$cell.gds || missing=1; done; \
+	    test -s build/views/blora_wired.inc || missing=1; \
+	    if [ $$missing = 1 ]; then $(MAKE) views; fi
 
 # VREF, VCORE and supply current after start-up at one corner
-tb:
+tb: built
 	signoff sim $(CONFIG) tb --corner $(call corner_name,$(CORNER)) --at lp=$(call mode_value,$(MODE)) $(temp_at)
 
 # VREF(T) and TC of every trim level, both modes
-trimscan:
+trimscan: built
 	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER)) --samples 0 --at low_all=$(call mode_value,$(MODE))
 
-# best code of each mismatch sample at typical
-mc:
+# best code of each mismatch sample at typical, then the level that the production trim picks
+# and the TC there, with the yield of both
+mc: built
+	rm -rf build/mc
 	signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) --seed $(SEED) --out build/mc
 	@grep -H "^best_level\|^tc_full_ppm\|^trim:" build/mc/spec/trim/tt_sample_*/run.log | sed 's|build/mc/spec/trim/||; s|/run.log:| |'
+	@for run in build/mc/spec/trim/tt_sample_*; do \
+	    figures=`tclsh scripts/production_trim.tcl --bench $$run` || exit 1; \
+	    echo `basename $$run` $$figures; \
+	done > build/mc/production_trim.txt
+	@cat build/mc/production_trim.txt
+	@awk '{delete value; for (i = 2; i < NF; i += 3) value[$$i] = $$(i + 2); samples++; \
+	    picked += value["tc_picked_pass_20"]; best += value["tc_pass_15"]} \
+	    END {if (samples != $(SAMPLES)) {print "production trim: " samples + 0 " of $(SAMPLES) samples read"; exit 1} \
+	    printf "production trim: %d samples, %d within 20 ppm/C at the picked level (%.2f), %d within 15 ppm/C at the best level (%.2f)\n", \
+	    samples, picked, picked / samples, best, best / samples}' build/mc/production_trim.txt
 
 unit:
 	tclsh tests/test_settle.tcl

@@ -12,16 +12,16 @@ XPREF pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 IB pb 0 100n
 
 * PINS
-* code 000011, full rate, enabled
+* code 000111, full rate, enabled
 RTB0 vdds tb0 1k
 RTB1 vdds tb1 1k
-RTB2 0 tb2 1k
+RTB2 vdds tb2 1k
 RTB3 0 tb3 1k
 RTB4 0 tb4 1k
 RTB5 0 tb5 1k
 RTBB0 0 tbb0 1k
 RTBB1 0 tbb1 1k
-RTBB2 vdds tbb2 1k
+RTBB2 0 tbb2 1k
 RTBB3 vdds tbb3 1k
 RTBB4 vdds tbb4 1k
 RTBB5 vdds tbb5 1k

@@ -7,7 +7,7 @@ BLORA recovery after EN cycling, MODE changes and supply dips in both modes
 .include cells/blora_core.spice
 .include cells/blora_buffer.spice
 .include benches/include/blora_wired.inc
-.param vdd=3.3 lp=0 level=2
+.param vdd=3.3 lp=0 level=3
 .include benches/include/harness.inc
 XDUT vdd 0 en mode trim0 trim1 trim2 trim3 trim4 trim5 vref blora
 

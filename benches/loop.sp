@@ -6,7 +6,7 @@ BLORA phase margins of the buffer loop and the generator's OTA loop
 .include cells/blora_ota.spice
 .include cells/blora_core.spice
 .include cells/blora_buffer.spice
-.param vdd=3.3 lp=0 level=2
+.param vdd=3.3 lp=0 level=3
 .include benches/include/harness.inc
 .include benches/include/open_top.inc
 .nodeset v(pb)={vdd-1.06} v(ng)=0.8 v(vcore)=1.24 v(vref)=1.24

@@ -7,7 +7,7 @@ BLORA output noise of VREF from 10 Hz to 100 kHz
 .include cells/blora_core.spice
 .include cells/blora_buffer.spice
 .include benches/include/blora_wired.inc
-.param vdd=3.3 lp=0 level=2
+.param vdd=3.3 lp=0 level=3
 .include benches/include/harness.inc
 XDUT vdd 0 en mode trim0 trim1 trim2 trim3 trim4 trim5 vref blora
 .include benches/include/nodeset.inc

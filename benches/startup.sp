@@ -7,7 +7,7 @@ BLORA start-up of the core after a supply ramp, and SCCT stress
 .include cells/blora_core.spice
 .include cells/blora_buffer.spice
 .include benches/include/blora_wired.inc
-.param vdd=3.3 lp=0 level=2 ramp_us=10
+.param vdd=3.3 lp=0 level=3 ramp_us=10
 .include benches/include/harness.inc
 XDUT vdd 0 en mode trim0 trim1 trim2 trim3 trim4 trim5 vref blora
 VSUP vdds 0 DC {vdd} PWL(0 0 {ramp_us*1u} {vdd})

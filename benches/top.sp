@@ -1,7 +1,7 @@
 BLORA macro from its flat extraction: start-up transient and VREF at the default code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/views/blora_top.spice
-.param vdd=3.3 lp=0 level=2
+.param vdd=3.3 lp=0 level=3
 .include benches/include/harness.inc
 XDUT vdd 0 en mode trim0 trim1 trim2 trim3 trim4 trim5 vref blora
 VSUP vdds 0 DC {vdd} PWL(0 0 10u {vdd})

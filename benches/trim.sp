@@ -7,7 +7,7 @@ BLORA VREF over temperature at every trim level, both modes
 .include cells/blora_core.spice
 .include cells/blora_buffer.spice
 .include benches/include/blora_wired.inc
-.param vdd=3.3 lp=0 level=2 low_all=0
+.param vdd=3.3 lp=0 level=3 low_all=0
 .include benches/include/harness.inc
 XDUT vdd 0 en mode trim0 trim1 trim2 trim3 trim4 trim5 vref blora
 .include benches/include/nodeset.inc
@@ -50,6 +50,11 @@ set chain = ( 27 20 5 -10 -25 -40 27 35 50 65 80 95 110 125 )
 * made before the first analysis, so they live in the constant plot and outlast every analysis
 let tc_full = vector(7)
 let tc_low = vector(7)
+let slope_full = vector(7)
+let mid_full = vector(7)
+let vref_full_all = vector(98)
+let vref_low_best = vector(14)
+let low_done = 0
 let best = 0
 let updev_min = 1e6
 let running = 1
@@ -94,6 +99,8 @@ while level < 7
     let vds_up3[point] = v(xdut.xcore.g3) - v(xdut.xcore.s3)
     let vds_up4[point] = v(xdut.xcore.g4) - v(xdut.xcore.s4)
     let vds_up5[point] = v(xdut.xcore.g5) - v(xdut.vcore)
+    let stored = level * 14 + point
+    let vref_full_all[stored] = v(vref)
     let point = point + 1
   end
 
@@ -101,6 +108,8 @@ while level < 7
   let v27 = vref_point[0]
   let vcold = vref_point[5]
   let vhot = vref_point[13]
+  let slope_full[level] = (vhot - vcold) / 165
+  let mid_full[level] = v27
   let tc_full[level] = (vecmax(vref_point) - vecmin(vref_point)) / v27 / 165 * 1e6
   let sample = v(mc_flag) gt 0.5
   let sweep_all = v(low_all) gt 0.5
@@ -168,11 +177,17 @@ while level < 7
       let vds_up3[point] = v(xdut.xcore.g3) - v(xdut.xcore.s3)
       let vds_up4[point] = v(xdut.xcore.g4) - v(xdut.xcore.s4)
       let vds_up5[point] = v(xdut.xcore.g5) - v(xdut.vcore)
+      if level = best
+        let vref_low_best[point] = v(vref)
+      end
       let point = point + 1
     end
 
     let v27 = vref_point[0]
     let tc_low[level] = (vecmax(vref_point) - vecmin(vref_point)) / v27 / 165 * 1e6
+    if level = best
+      let low_done = 1
+    end
     let iq_min = vecmin(iq_point)
     let vcore_min = vecmin(vcore_point)
     if (iq_min < v(iq_floor_low)) | (vcore_min < 1)
@@ -198,7 +213,76 @@ while level < 7
 end
 
 let tc_full_ppm = tc_full[best]
+
+* TRIM STEP AT THE BEST LEVEL
+* The larger change of the -40 to 125 C slope to either neighbour of the best level, in
+* ppm/C of VREF at 27 C.
+let step_lower = 0
+let step_upper = 0
+let below = best - 1
+let above = best + 1
+if best > 0
+  let step_lower = abs(slope_full[best] - slope_full[below]) / mid_full[best] * 1e6
+end
+if best < 6
+  let step_upper = abs(slope_full[above] - slope_full[best]) / mid_full[best] * 1e6
+end
+let trim_step_ppm = step_lower
+if step_upper > step_lower
+  let trim_step_ppm = step_upper
+end
 let tc_low_ppm = tc_low[best]
+
+* CURVATURE AT THE BEST LEVEL
+* Peak-to-peak of VREF(T) after the straight line that minimises it (what a continuous trim
+* would leave), by ternary search over the slope, and the range of VREF in low power minus
+* VREF at full rate over temperature.
+let kelvin = temp_point + 273.15
+let vref_best = vector(14)
+let point = 0
+while point < 14
+  let stored = best * 14 + point
+  let vref_best[point] = vref_full_all[stored]
+  let point = point + 1
+end
+let curve = vref_best
+let lower = -500e-6
+let upper = 500e-6
+let step = 0
+while step < 60
+  let third_a = lower + (upper - lower) / 3
+  let third_b = upper - (upper - lower) / 3
+  let flat_a = curve - third_a * kelvin
+  let flat_b = curve - third_b * kelvin
+  if (vecmax(flat_a) - vecmin(flat_a)) < (vecmax(flat_b) - vecmin(flat_b))
+    let upper = third_b
+  else
+    let lower = third_a
+  end
+  let step = step + 1
+end
+let flat_a = curve - lower * kelvin
+let bow_full_mv = (vecmax(flat_a) - vecmin(flat_a)) * 1e3
+let curve = vref_low_best
+let lower = -500e-6
+let upper = 500e-6
+let step = 0
+while step < 60
+  let third_a = lower + (upper - lower) / 3
+  let third_b = upper - (upper - lower) / 3
+  let flat_a = curve - third_a * kelvin
+  let flat_b = curve - third_b * kelvin
+  if (vecmax(flat_a) - vecmin(flat_a)) < (vecmax(flat_b) - vecmin(flat_b))
+    let upper = third_b
+  else
+    let lower = third_a
+  end
+  let step = step + 1
+end
+let flat_a = curve - lower * kelvin
+let bow_low_mv = (vecmax(flat_a) - vecmin(flat_a)) * 1e3
+let mode_difference = vref_low_best - vref_best
+let mode_tilt_mv = (vecmax(mode_difference) - vecmin(mode_difference)) * 1e3
 let tc_pass_80 = tc_full_ppm <= 80
 echo "best_level = $&best"
 if running & sample
@@ -210,6 +294,12 @@ if running & (sample = 0)
   echo "tc_low_ppm = $&tc_low_ppm"
   echo "tc_pass_80 = $&tc_pass_80"
   echo "updev_vds_ut_min = $&updev_min"
+  echo "trim_step_ppm = $&trim_step_ppm"
+  if low_done
+    echo "bow_full_mv = $&bow_full_mv"
+    echo "bow_low_mv = $&bow_low_mv"
+    echo "mode_tilt_mv = $&mode_tilt_mv"
+  end
 end
 if running = 0
   * A sample that leaves the running state does not reach 80 ppm/C either: it counts as a

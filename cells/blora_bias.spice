@@ -150,12 +150,14 @@ XGD G G VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=
 
 * SURGE CLAMP
 * A supply step can push the gate feed to microamperes. This path takes the excess from G.
-* Its knee sits one thick drop above the working G, and it takes about 7% of the diode
-* current at ff, 125 C and nothing at tt or ss.
+* Its knee sits one thick and two thin drops above VSS. With a single thin drop the clamp
+* took current at the working G above about 100 C at every corner and bent I_B down at the
+* hot end.
 * thick diode, sets the knee
 XCG G G C VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* short thin diode, tracks the XGD threshold
-XCN C C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two short thin diodes in one diffusion, track the XGD threshold
+XCN C C C2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XCN2 C2 C2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
 * GATE SURGE FILTER
 * In low power the start-up kick is as strong as at full rate, but the OTA tail that pulls PB

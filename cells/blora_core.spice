@@ -2,7 +2,7 @@
 + TBB0 TBB1 TBB2 TBB3 TBB4 TBB5 VCORE
 
 * PNP
-* carries every stack current, 9.75 I_U at full rate
+* carries every stack current, about 10.1 I_U at full rate
 XQ1 VSS VSS S0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * SCCT STACK
@@ -10,27 +10,30 @@ XQ1 VSS VSS S0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * W=4 L=1 (four squares), so r is a finger ratio times a current ratio.
 * The down device is made long on purpose: its lower threshold (halo) cancels the drain-induced
 * shift of the up device, which otherwise adds about 33 mV of non-PTAT voltage a stage.
-* Stages 1 and 2 use L=0.5 up devices, which overshoot that cancellation a little. The mix
-* takes out the convex part of the stack voltage and brings VCORE down by about 40 mV.
+* Stages 1 and 2 use L=0.5 up devices, which overshoot that cancellation a little and bring
+* VCORE down by about 40 mV.
 * Down devices are twice the first cut's width. At IC near 0.2 they lose less of their
 * moderate-inversion excess when low power quarters the current, so the mode step shrinks.
 * Up sizes set ln(1 + r) near 4.3 a stage.
-* stage 1, 9.75 I_U down, r = 125
+* stage 1, 10.1 I_U down, r = 130
 XMD1 S1 G1 S0 S0 sky130_fd_pr__nfet_01v8 w=160 l=4 nf=10 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XMU1 G1 G1 S1 S0 sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=128 ad=74.24 as=74.24 pd=512.58 ps=512.58
-* stage 2, 8.75 I_U down, r = 112
+* stage 2, 9.1 I_U down, r = 117
 XMD2 S2 G2 S1 S0 sky130_fd_pr__nfet_01v8 w=160 l=4 nf=10 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XMU2 G2 G2 S2 S0 sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=128 ad=74.24 as=74.24 pd=512.58 ps=512.58
-* stage 3, 6 + N/4 I_U down, r = 74 at N = 3
-XMD3 S3 G3 S2 S0 sky130_fd_pr__nfet_01v8 w=128 l=4 nf=8 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XMU3 G3 G3 S3 S0 sky130_fd_pr__nfet_01v8 w=264 l=1 nf=66 ad=76.56 as=76.56 pd=528.58 ps=528.58
-* stage 4, 6 I_U down, r = 82
+* Stage 3, the trimmed stage, 28.5 + n I_B down for n trim lines high. Its size ratio of 12.2
+* puts the corners near levels 3 to 5, where a step is 6 to 9 ppm/C.
+XMD3 S3 G3 S2 S0 sky130_fd_pr__nfet_01v8 w=96 l=4 nf=6 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMU3 G3 G3 S3 S0 sky130_fd_pr__nfet_01v8 w=292 l=1 nf=73 ad=84.68 as=84.68 pd=584.58 ps=584.58
+* stage 4, 6.2 I_U down, r = 85
 XMD4 S4 G4 S3 S0 sky130_fd_pr__nfet_01v8 w=96 l=4 nf=6 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XMU4 G4 G4 S4 S0 sky130_fd_pr__nfet_01v8 w=328 l=1 nf=82 ad=95.12 as=95.12 pd=656.58 ps=656.58
-* Stage 5, 5 I_U down, r = 68. Its up device is short as well: low power cuts its current
-* sixteenfold, and at L=0.5 the level it loses there is about 3 mV less than at L=1.
-XMD5 VCORE G5 S4 S0 sky130_fd_pr__nfet_01v8 w=96 l=4 nf=6 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XMU5 G5 G5 VCORE S0 sky130_fd_pr__nfet_01v8 w=328 l=0.5 nf=164 ad=95.12 as=95.12 pd=656.58 ps=656.58
+* Stage 5, 5.2 I_U down, r = 63. The up device is W=4 L=1 rather than W=2 L=0.5: the L=0.5
+* stages bend the stack voltage concave, and this one at L=1 takes about 0.4 mV out of the bow
+* of VREF(T). Half the down width keeps the size ratio. Low power then loses about 3 mV more
+* of its level here, which the series pairs on F5 give back.
+XMD5 VCORE G5 S4 S0 sky130_fd_pr__nfet_01v8 w=48 l=4 nf=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMU5 G5 G5 VCORE S0 sky130_fd_pr__nfet_01v8 w=328 l=1 nf=82 ad=95.12 as=95.12 pd=656.58 ps=656.58
 
 * START-UP CLAMPS
 * VCORE and the middle nodes fed from the mirror charge far faster than the large gates of the
@@ -70,8 +73,11 @@ XMP2c G2 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMP2d G2 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
 * MIRROR, STAGE 3 AND TRIM
-* one unit always on, N = 1 + number of TB lines high
-XMP3 G3 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+* Three units always on and six trim units, so stage 3's up current is (3 + n) I_B. A step
+* then changes it by a quarter to a ninth, where one unit on one fixed unit changed it by half.
+XMP3a G3 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XMP3b G3 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XMP3c G3 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 * An off unit dumps into S2, so stage 2, stage 1 and Q1 currents do not depend on the code
 * and the mirror device stays saturated with no charge kick on a code change.
 * unit W=2 L=4, switches W=1 L=0.5 (100 nA, drop a few mV)
@@ -114,6 +120,17 @@ XMF5c F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMF5d F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMF5e F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMF5f F5 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+* Three pairs of units in series on F5, about half a unit each, steer a little more into VCORE
+* in low power. With stage 5's up device at L=1 the step between modes reached -10.8 mV at
+* ff_hot and 125 C, and these bring it to about -4 mV. Each series unit also tilts low power
+* against full rate. Narrow devices lifted the step with less tilt, but their models draw up
+* to 40% of their current from the substrate at ff and 5 V.
+XMF5a1 F5A PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF5a2 F5 PB F5A VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF5b1 F5B PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF5b2 F5 PB F5B VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF5c1 F5C PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF5c2 F5 PB F5C VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSG5 G5 LP F5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XSS5 VCORE LP_B F5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 

@@ -380,7 +380,8 @@ foreach {net x} [list G $gspine R1 $rspine] {
 }
 
 # G CLAMP
-# XCG (G to C) beside the spines, XCN (C to VSS) beside it
+# XCG (G to C) beside the spines, then XCN (C to C2) and XCN2 (C2 to VSS) as one
+# two-finger device
 set cgx 28.5
 fet nfet_g5v0d10v5 4 2 1 $cgx 2.4
 set bandy [band nfet 4 2.4]
@@ -388,8 +389,15 @@ rect metal1 [expr {$cgx - 0.115}] 6.3 [expr {$cgx + 0.3}] [expr {$bandy + 0.115}
 vline metal1 [gatex $cgx 2 0] $bandy [expr {$gy + 0.16}]
 via [gatex $cgx 2 0] $gy
 set cnx 33.0
-fet nfet_01v8 1 0.5 1 $cnx 2.4
-rect metal1 [expr {$cnx - 0.115}] 3.3 [expr {$cnx + 0.3}] [expr {[band nfet 1 2.4] + 0.115}]
+fet nfet_01v8 1 0.5 2 $cnx 2.4
+set bandy [band nfet 1 2.4]
+rect metal1 [expr {$cnx - 0.115}] 3.3 [expr {$cnx + 0.3}] [expr {$bandy + 0.115}]
+# C2 turns right under its gate contact, because a straight lift from the strip would pass
+# 0.05 um from the first gate's metal 1
+set c2x [strip $cnx 0.5 1]
+set g2x [gatex $cnx 0.5 1]
+rect metal1 [expr {$c2x - 0.115}] 3.2 [expr {$g2x + 0.115}] 3.4
+rect metal1 [expr {$g2x - 0.115}] 3.2 [expr {$g2x + 0.115}] [expr {$bandy + 0.115}]
 via [strip $cgx 2 1] 3.0
 via $cnx 3.0
 hline metal2 [strip $cgx 2 1] $cnx 3.0
@@ -420,11 +428,11 @@ foreach {i net y} [list 0 G $gy 1 VSS $vssy 2 NG $ngy] {
 }
 
 # VSS RAIL
-# thin-oxide tap along the bottom, reached by XSW and XCN on local interconnect
+# thin-oxide tap along the bottom, reached by XSW and XCN2 on local interconnect
 tapbar ptap 0.3 1.0 36.9 1.5
 mcons [expr {$leftcol(VSS) - 0.085}] 1.1 [expr {$leftcol(VSS) + 0.085}] 1.4
 lappend reach(VSS) 1.25
-foreach x [list [strip $swx 0.5 1] [strip $cnx 0.5 1]] {
+foreach x [list [strip $swx 0.5 1] [strip $cnx 0.5 2]] {
     rect locali [expr {$x - 0.085}] 1.2 [expr {$x + 0.085}] 2.6
 }
 

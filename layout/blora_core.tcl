@@ -1,32 +1,33 @@
 # MIRROR UNITS
 # One line a row of the array, one letter a W=2 L=4 unit. Every feed sits in pairs about
-# the centre unit (G3). The six single trim units pair up with each other.
-# The dummy ring is added around the array.
+# the centre unit (G3), and the four inner dummies (-) pair up too. The dummy ring is added
+# around the array. The six trim units and the series pairs on F5 sit in the trim rows below
+# the stack.
 set array {
     v1v
     q2q
     v4v
-    aqp
-    5vc
+    -qp
+    5v-
     1v2
-    e3f
+    333
     2v1
-    dv5
-    pqb
+    -v5
+    pq-
     v4v
     q2q
     v1v
 }
-set feed {v VCORE 1 G1 2 G2 3 G3 4 G4 p F4 5 G5 q F5 a T0 b T1 c T2 d T3 e T4 f T5}
+set feed {v VCORE 1 G1 2 G2 3 G3 4 G4 p F4 5 G5 q F5}
 
 # SCCT STAGES
 # down fingers (W=16 L=4), up finger W and L, up fingers in each sub-row
 set stages {
     {10 2 0.5 {32 32 32 32}}
     {10 2 0.5 {32 32 32 32}}
-    {8  4 1   {22 22 22}}
+    {6  4 1   {25 24 24}}
     {6  4 1   {28 27 27}}
-    {6  2 0.5 {41 41 41 41}}
+    {3  4 1   {28 27 27}}
 }
 
 # SWITCHES
@@ -219,10 +220,13 @@ foreach line $rows {
     hline metal2 [expr {$arrayx - 2.145}] $vddx [expr {$yb - 0.75}]
     via $vddx [expr {$yb - 0.75}]
     if {$line ne "-----"} {
-        rect metal1 [expr {$arrayx + 3.22}] [expr {$yb + 2.205}] \
-            [expr {$arrayx + 17.58}] [expr {$yb + 2.435}]
-        via [expr {$arrayx + 15.6}] [expr {$yb + 2.32}]
-        hline metal2 [expr {$arrayx + 15.6}] $pbx [expr {$yb + 2.32}]
+        # the gate line spans the row's units only, so that an inner dummy's gate stays on VDD
+        set units [lsearch -all -not -exact [split $line ""] -]
+        set first [expr {$arrayx + 5.2 * [lindex $units 0]}]
+        set last [expr {$arrayx + 5.2 * [lindex $units end]}]
+        rect metal1 [expr {$first - 1.98}] [expr {$yb + 2.205}] [expr {$last + 1.98}] [expr {$yb + 2.435}]
+        via $last [expr {$yb + 2.32}]
+        hline metal2 $last $pbx [expr {$yb + 2.32}]
         via $pbx [expr {$yb + 2.32}]
         if {![info exists pbtop]} { set pbtop [expr {$yb + 2.32}] }
         lappend pbrows [expr {$yb + 2.32}]
@@ -277,6 +281,81 @@ tapring mvntap [expr {$wellx0 + 0.5}] [expr {$welly0 + 0.5}] \
     [expr {$wellx1 - 0.5}] [expr {$welly1 - 0.5}] 0.6 0.2
 rect mcon [expr {$vddx - 0.085}] [expr {$welly0 + 1.5}] [expr {$vddx + 0.085}] [expr {$welly1 - 1.5}]
 vline metal1 $vddx [expr {$welly0 + 1.0}] 110.16
+
+# TRIM ROWS
+# Under the stack, in an n-well joined to the stack's n-well ring: the six trim units as single
+# W=2 L=4 cells between two dummies, and above them the three series pairs on F5 as one
+# eight-finger device (VDD, mid, F5, mid, VDD, mid, F5) with a dummy finger at each end. Gates
+# are contacted below each row.
+set trimx [expr {$stackx0 + 16.0}]
+set trimy 2.6
+set smallx [expr {$stackx0 + 8.0}]
+set smally 9.6
+set trimtracks {T0 4.2 T1 4.9 T2 5.6 T3 6.3 T4 7.0 T5 7.7}
+set vddtrim 8.4
+set f5track 10.6
+set vddsmall 11.3
+set pby 5.0
+set vddriser [expr {$stackx1 - 0.2}]
+
+set j 0
+foreach net {- T0 T1 T2 T3 T4 T5 -} {
+    set x [expr {$trimx + 5.2 * $j}]
+    mos pfet_g5v0d10v5 2 4 1 [expr {$x - 2.145}] $trimy bottom
+    if {$net eq "-"} {
+        rect metal1 [expr {$x - 2.26}] [expr {$trimy - 0.435}] [expr {$x + 2.26}] [expr {$trimy + 0.3}]
+        set pair [list [expr {$x - 2.145}] $vddtrim [expr {$x + 2.145}] $vddtrim]
+    } else {
+        set pair [list [expr {$x - 2.145}] $vddtrim [expr {$x + 2.145}] [dict get $trimtracks $net]]
+        hline metal2 [expr {$x + 2.145}] $busx($net) [dict get $trimtracks $net]
+        lappend reach($net) [dict get $trimtracks $net]
+    }
+    foreach {sx sy} $pair {
+        vline metal1 $sx [expr {$trimy + 0.5}] [expr {$sy + 0.16}]
+        via $sx $sy
+    }
+    incr j
+}
+set trimright [expr {$trimx + 5.2 * 7}]
+hline metal2 [expr {$trimx - 2.145}] $vddriser $vddtrim
+rect metal1 [expr {$trimx + 5.2 - 1.98}] [expr {$trimy - 0.435}] [expr {$trimx + 5.2 * 6 + 1.98}] [expr {$trimy - 0.205}]
+
+mos pfet_g5v0d10v5 2 4 8 $smallx $smally bottom
+foreach {i net} {0 VDD 1 VDD 3 F5 5 VDD 7 F5 8 F5} {
+    set sx [strip $smallx 4 $i]
+    set sy [expr {$net eq "F5" ? $f5track : $vddsmall}]
+    vline metal1 $sx [expr {$smally + 0.2}] [expr {$sy + 0.16}]
+    via $sx $sy
+}
+hline metal2 [strip $smallx 4 3] $busx(F5) $f5track
+lappend reach(F5) $f5track
+hline metal2 $smallx $vddriser $vddsmall
+rect metal1 [expr {[gatex $smallx 4 1] - 0.23}] [expr {$smally - 0.435}] \
+    [expr {[gatex $smallx 4 6] + 0.23}] [expr {$smally - 0.205}]
+foreach {i edge} {0 0 7 8} {
+    set gx [gatex $smallx 4 $i]
+    set sx [strip $smallx 4 $edge]
+    rect metal1 [expr {min($gx, $sx) - 0.23}] [expr {$smally - 0.435}] [expr {max($gx, $sx) + 0.23}] [expr {$smally + 0.3}]
+}
+
+# PB from the array's gate line on metal 3, onto each row's gate line at a gate contact;
+# VDD from the stack's n-well ring
+set pbtrim [expr {$trimx + 5.2 * 3}]
+set pbsmall [gatex $smallx 4 3]
+foreach {x y} [list $pbtrim [expr {$trimy - 0.32}] $pbsmall [expr {$smally - 0.32}]] {
+    via $x $y
+    via2 $x $y
+    vline metal3 $x [expr {min($y, $pby) - 0.3}] [expr {max($y, $pby) + 0.3}]
+}
+hline metal3 [expr {min($pbtrim, $pbsmall)}] $pbx $pby
+via2 $pbx $pby
+via $pbx $pby
+vline metal1 $pbx $pby $pbbottom
+vline metal1 $vddriser [expr {$vddtrim - 0.16}] [expr {$stacky0 - 2.7}]
+via $vddriser $vddtrim
+via $vddriser $vddsmall
+rect mcon [expr {$vddriser - 0.085}] [expr {$stacky0 - 3.1}] [expr {$vddriser + 0.085}] [expr {$stacky0 - 2.8}]
+rect nwell [expr {$stackx0 + 6.5}] 1.0 [expr {$stackx1 + 3.6}] [expr {$stacky0 - 3.5}]
 
 # Q1 AND DISABLE SWITCH
 # Base ring joined to the collector ring on local interconnect, both to VSS

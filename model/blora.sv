@@ -10,7 +10,7 @@ module blora #(
     input  real        temp,            // degrees C
     input  logic       en,
     input  logic       mode,            // 1 = low power
-    input  logic [5:0] trim,            // thermometer code, one unit a line
+    input  logic [5:0] trim,            // thermometer code, one trim unit a line
     output real        vref
 );
 
@@ -22,6 +22,8 @@ module blora #(
     real unit_supply [0:1];             // d ln(unit)/d VDD
     real vdd_fit;                       // supply of the fit
     real q1_eg, q1_nf, q1_ln_is0, q1_xti;
+    real half_poly [0:1][0:3];          // one trim unit's current in units, against T - 27 C
+    real small_poly [0:1][0:3];         // the six small F5 units together, in units
     real stage_ln [0:1][1:5];           // coefficient of UT ln(1 + r)
     real stage_up [0:1][1:5];           // coefficient of UT ln(units into the up device)
     real stage_body [0:1][1:5];         // coefficient of the stage's source voltage
@@ -33,34 +35,36 @@ module blora #(
     real mode_tau_ns [0:1];             // settling into each mode
 
     // SIZE RATIOS AND UNIT COUNTS
-    // S_up/S_down of each stage as drawn, and the mirror units into each node
+    // S_up/S_down of each stage as drawn, and the mirror units into each node at a level (0 to 6)
     function automatic real size_ratio(input int stage);
         case (stage)
             1, 2: return (256.0 / 0.5) / (160.0 / 4.0);
-            3: return (264.0 / 1.0) / (128.0 / 4.0);
+            3: return (336.0 / 1.0) / (96.0 / 4.0);
             4: return (328.0 / 1.0) / (96.0 / 4.0);
-            default: return (328.0 / 0.5) / (96.0 / 4.0);
+            default: return (328.0 / 1.0) / (48.0 / 4.0);
         endcase
     endfunction
 
-    function automatic real up_units(input int stage, input logic low, input int n);
+    function automatic real up_units(input int stage, input logic low, input int trimmed,
+                                     input real half_unit, input real small_units);
         case (stage)
             1, 2: return 4.0;
-            3: return n;
+            3: return 3.0 + trimmed * half_unit;
             4: return low ? 2.0 : 4.0;
-            default: return low ? 2.0 : 8.0;
+            default: return low ? 2.0 : 8.0 + small_units;
         endcase
     endfunction
 
     // Units through the down device: its own up units, every feed above it and the off trim
     // units, which return into S2.
-    function automatic real down_units(input int stage, input logic low, input int n);
+    function automatic real down_units(input int stage, input int trimmed, input real half_unit,
+                                       input real small_units);
         case (stage)
-            1: return 39.0;
-            2: return 35.0;
-            3: return 24.0 + n;
-            4: return 24.0;
-            default: return 20.0;
+            1: return 35.0 + 6.0 * half_unit + small_units;
+            2: return 31.0 + 6.0 * half_unit + small_units;
+            3: return 27.0 + trimmed * half_unit + small_units;
+            4: return 24.0 + small_units;
+            default: return 20.0 + small_units;
         endcase
     endfunction
 
@@ -82,19 +86,24 @@ module blora #(
 
     function automatic real level(input real supply, input real celsius, input logic low,
                                   input logic [5:0] code);
-        real kelvin, ut, unit, source, stage_v, r, dt, core;
-        int n;
+        real kelvin, ut, unit, source, stage_v, r, dt, core, half_unit, small_units, up;
+        int trimmed;
         kelvin = celsius + 273.15;
         ut = K_Q * kelvin;
         dt = celsius - 27.0;
-        n = 1 + $countones(code);
+        trimmed = $countones(code);
+        half_unit = half_poly[low][0] + dt * (half_poly[low][1] + dt * (half_poly[low][2]
+            + dt * half_poly[low][3]));
+        small_units = small_poly[low][0] + dt * (small_poly[low][1] + dt * (small_poly[low][2]
+            + dt * small_poly[low][3]));
         unit = unit_current(low, kelvin, supply);
-        core = veb(kelvin, 39.0 * unit);
+        core = veb(kelvin, down_units(1, trimmed, half_unit, small_units) * unit);
         source = 0.0;
         for (int k = 1; k <= 5; k++) begin
-            r = size_ratio(k) * down_units(k, low, n) / up_units(k, low, n);
+            up = up_units(k, low, trimmed, half_unit, small_units);
+            r = size_ratio(k) * down_units(k, trimmed, half_unit, small_units) / up;
             stage_v = stage_ln[low][k] * ut * $ln(1.0 + r)
-                + stage_up[low][k] * ut * $ln(up_units(k, low, n))
+                + stage_up[low][k] * ut * $ln(up)
                 + stage_body[low][k] * source
                 + stage_current[low][k] * ut * $ln(unit / 100e-9)
                 + stage_poly[low][k][0] + dt * (stage_poly[low][k][1]
@@ -152,6 +161,14 @@ module blora #(
                     stage_body[low][stage] = values[2];
                     stage_current[low][stage] = values[3];
                     for (int i = 0; i <= 3; i++) stage_poly[low][stage][i] = values[4 + i];
+                end
+                "share": begin
+                    if ($fscanf(fd, "%d", low) != 1) $fatal(1, "blora: no mode on a share line");
+                    read_values(fd, 8);
+                    for (int i = 0; i <= 3; i++) begin
+                        half_poly[low][i] = values[i];
+                        small_poly[low][i] = values[4 + i];
+                    end
                 end
                 "offset": begin
                     if ($fscanf(fd, "%d", low) != 1) $fatal(1, "blora: no mode on an offset line");

@@ -52,7 +52,7 @@ module tb_blora;
         vdd = corner_vdd;
         temp = corner_temp;
         mode = 1'b0;
-        trim = code(2);
+        trim = code(3);
         #20_000;
         en = 1'b1;
         #3_000_000;

@@ -85,27 +85,49 @@ proc figure {name value} {
 }
 
 # ARCHITECTURE
-# Mirror units into each stage's up and down device at level N (1 to 7) and MODE
-proc up_units {stage low n} {
+# Mirror units into each stage's up and down device at LEVEL (0 to 6) and MODE. HALF is the
+# current of one trim unit and SMALL that of the six small F5 units together, both in units.
+# Both are measured in the stack block, because neither is near its share of the drawn W/L.
+proc up_units {stage low level half small} {
     switch $stage {
         1 - 2 { return 4.0 }
-        3 { return [expr {double($n)}] }
+        3 { return [expr {3.0 + $level * $half}] }
         4 { return [expr {$low ? 2.0 : 4.0}] }
-        5 { return [expr {$low ? 2.0 : 8.0}] }
+        5 { return [expr {$low ? 2.0 : 8.0 + $small}] }
     }
 }
-proc down_units {stage low n} {
+# Units through the down device: its own up units, every feed above it and the off trim units,
+# which return into S2
+proc down_units {stage level half small} {
     switch $stage {
-        1 { return 39.0 }
-        2 { return 35.0 }
-        3 { return [expr {24.0 + $n}] }
-        4 { return 24.0 }
-        5 { return 20.0 }
+        1 { return [expr {35.0 + 6 * $half + $small}] }
+        2 { return [expr {31.0 + 6 * $half + $small}] }
+        3 { return [expr {27.0 + $level * $half + $small}] }
+        4 { return [expr {24.0 + $small}] }
+        5 { return [expr {20.0 + $small}] }
     }
+}
+# Q1 carries stage 1's down current
+proc q1_units {half small} {
+    return [down_units 1 0 $half $small]
 }
 # S_up/S_down as drawn
-set size_ratio [dict create 1 [expr {512 / 40.0}] 2 [expr {512 / 40.0}] 3 [expr {264 / 32.0}] \
-    4 [expr {328 / 24.0}] 5 [expr {656 / 24.0}]]
+set size_ratio [dict create 1 [expr {512 / 40.0}] 2 [expr {512 / 40.0}] 3 [expr {336 / 24.0}] \
+    4 [expr {328 / 24.0}] 5 [expr {328 / 12.0}]]
+
+# Control-language form of Q1's current in units against T - 27 C, both modes
+proc q1_lines {} {
+    global shares
+    set lines {}
+    foreach mode {0 1} {
+        set offset 0.0
+        foreach name {n0 n1 n2 n3} half [dict get $shares $mode half] small [dict get $shares $mode small] {
+            lappend lines "let ${name}_$mode = [expr {[q1_units $half $small] - $offset}]"
+            set offset [q1_units 0.0 0.0]
+        }
+    }
+    return [join $lines \n]
+}
 
 if {[catch {
 
@@ -127,10 +149,30 @@ if {[catch {
         dict set supply $mode [fit::supply [fit::column $rows 0] [fit::column $rows 1]]
     }
 
-    # Q1
+    # SCCT STACK
     set q1 [core_devices {(?i)pnp_05v5}]
     set q1 [regsub -all {(?i)\mVSS\M} [lindex $q1 0] 0]
-    simulate q1.sp q1.sp [list @HEADER@ $header @UNIT@ [unit_lines] @Q1@ $q1]
+    set stack [lmap line [core_devices {(?i)nfet_01v8}] { string tolower $line }]
+    simulate stack.sp stack.sp [list @HEADER@ $header @UNIT@ [unit_lines] @STACK@ [join $stack \n] \
+        @Q1@ $q1 @MIRROR@ [fit::mirror_groups [core_devices {(?i)pfet_g5v0d10v5}]] @VDD@ $vdd]
+    set rows [fit::log_rows stack.log stack 11]
+    if {[llength $rows] != 168} { error "stack: [llength $rows] points, 168 expected" }
+
+    # UNIT SHARES
+    set share_rows [fit::log_rows stack.log share 5]
+    if {[llength $share_rows] != 168} { error "stack: [llength $share_rows] share points, 168 expected" }
+    foreach mode $modes {
+        set group_rows [lmap row $share_rows { expr {[lindex $row 0] == $mode ? $row : [continue]} }]
+        foreach group {half small} column {3 4} {
+            set p [fit::share [fit::column $group_rows 2] [fit::column $group_rows $column]]
+            dict set shares $mode $group [lrange $p 0 3]
+            figure ${group}_units_[dict get $mode_name $mode] [format %.4f [fit::share_at $p 27.0]]
+            figure ${group}_fit_pct_[dict get $mode_name $mode] [expr {100 * [lindex $p end] / [fit::share_at $p 27.0]}]
+        }
+    }
+
+    # Q1
+    simulate q1.sp q1.sp [list @HEADER@ $header @UNIT@ [unit_lines] @Q1_UNITS@ [q1_lines] @Q1@ $q1]
     set points {}
     foreach row [fit::log_rows q1.log q1 4] {
         lassign $row mode t current veb
@@ -141,22 +183,19 @@ if {[catch {
     figure q1_fit_mv [expr {1e3 * [dict get $q1_fit worst]}]
 
     # SCCT STAGES
-    set stack [lmap line [core_devices {(?i)nfet_01v8}] { string tolower $line }]
-    simulate stack.sp stack.sp [list @HEADER@ $header @UNIT@ [unit_lines] @STACK@ [join $stack \n] \
-        @Q1@ $q1 @VDD@ $vdd]
-    set rows [fit::log_rows stack.log stack 11]
-    if {[llength $rows] != 168} { error "stack: [llength $rows] points, 168 expected" }
     set stage_worst 0.0
     foreach mode $modes {
         foreach stage {1 2 3 4 5} {
             set points {}
             foreach row $rows {
-                lassign $row low n t unit_amps
+                lassign $row low level t unit_amps
                 if {$low != $mode} { continue }
                 set source 0.0
                 for {set k 1} {$k < $stage} {incr k} { set source [expr {$source + [lindex $row [expr {$k + 3}]]}] }
-                set units [up_units $stage $low $n]
-                set ratio [expr {[dict get $size_ratio $stage] * [down_units $stage $low $n] / $units}]
+                set half [fit::share_at [dict get $shares $low half] $t]
+                set small [fit::share_at [dict get $shares $low small] $t]
+                set units [up_units $stage $low $level $half $small]
+                set ratio [expr {[dict get $size_ratio $stage] * [down_units $stage $level $half $small] / $units}]
                 lappend points [list $t $ratio $units $source $unit_amps [lindex $row [expr {$stage + 3}]]]
             }
             set p [fit::stage $stage $points]
@@ -183,7 +222,7 @@ if {[catch {
     figure offset_fit_mv [expr {1e3 * $offset_worst}]
 
     # START-UP AND MODE CHANGE
-    simulate dynamics.sp dynamics.sp [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @VDD@ $vdd @LEVEL@ 2]
+    simulate dynamics.sp dynamics.sp [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @VDD@ $vdd @LEVEL@ 3]
     lassign [lindex [fit::log_rows dynamics.log dynamics 7] 0] start10 start90 tau_low tau_full
     lassign [fit::first_order $start10 $start90] delay tau_start
     foreach value [list $tau_low $tau_full] {
@@ -204,6 +243,7 @@ if {[catch {
     foreach mode $modes {
         foreach stage {1 2 3 4 5} { puts $handle "stage $mode $stage [dict get $stages $mode $stage]" }
     }
+    foreach mode $modes { puts $handle "share $mode [dict get $shares $mode half] [dict get $shares $mode small]" }
     foreach mode $modes { puts $handle "offset $mode [dict get $offsets $mode]" }
     puts $handle "start [expr {1e9 * $delay}] [expr {1e9 * $tau_start}]"
     puts $handle "mode_tau [expr {1e9 * $tau_full}] [expr {1e9 * $tau_low}]"

@@ -166,6 +166,67 @@ proc fit::supply {volts currents} {
     return [lindex [lsq $regressors $values] 1]
 }
 
+# UNIT SHARE
+# Current of a mirror group in units, as a cubic in dT = T - 27 C, from its measured ratios to a
+# unit at each point. Returns {c0 c1 c2 c3 worst}.
+proc fit::share {temps ratios} {
+    if {[llength $temps] == 0 || [llength $temps] != [llength $ratios]} {
+        error "unit share: [llength $ratios] ratios at [llength $temps] temperatures"
+    }
+    set regressors {}
+    foreach temp $temps ratio $ratios {
+        if {![string is double -strict $ratio] || !($ratio > 0 && $ratio < 1e3)} {
+            error "unit share $ratio at $temp C is not a positive ratio"
+        }
+        set dt [expr {$temp - 27.0}]
+        lappend regressors [list 1.0 $dt [expr {$dt * $dt}] [expr {$dt * $dt * $dt}]]
+    }
+    set p [lsq $regressors $ratios]
+    return [list {*}$p [residual $regressors $ratios $p]]
+}
+
+proc fit::share_at {coefficients temp} {
+    set dt [expr {$temp - 27.0}]
+    lassign $coefficients c0 c1 c2 c3
+    return [expr {$c0 + $dt * ($c1 + $dt * ($c2 + $dt * $c3))}]
+}
+
+# MEASURED MIRROR GROUPS
+# The trim units and the F5 group among the core's PMOS lines, each group on a node of its own
+# (H0 to H5, F5_UNIT, F5_SMALL) for a 0 V source that measures it. Returns the deck's lines.
+proc fit::mirror_groups {lines} {
+    set groups [dict create half {} unit {} small {}]
+    set sizes {half {1 4} unit {2 4} small {0.42 8}}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        lassign $fields name drain gate source
+        if {$gate ne "pb"} { continue }
+        set node [expr {$drain eq "vdd" ? $source : $drain}]
+        if {![regexp {\mw=([0-9.]+)} $fields -> width] || ![regexp {\ml=([0-9.]+)} $fields -> length]} {
+            error "mirror device $name has no W or L"
+        }
+        if {[regexp {^t([0-5])$} $node -> index]} {
+            set group half
+            set measured h$index
+        } elseif {$node eq "f5"} {
+            set group [expr {$length == 8 ? "small" : "unit"}]
+            set measured f5_$group
+        } else {
+            continue
+        }
+        lassign [dict get $sizes $group] drawn_w drawn_l
+        if {$width != $drawn_w || $length != $drawn_l} {
+            error "mirror device $name on $node is W=$width L=$length, not W=$drawn_w L=$drawn_l"
+        }
+        set terminals [lmap terminal [list $drain $gate $source] { expr {$terminal eq $node ? $measured : $terminal} }]
+        dict lappend groups $group [join [list $name {*}$terminals {*}[lrange $fields 4 end]]]
+    }
+    dict for {group found} $groups {
+        if {[llength $found] != 6} { error "mirror: [llength $found] devices in the $group group, 6 expected" }
+    }
+    return [join [concat {*}[dict values $groups]] \n]
+}
+
 # PNP EMITTER-BASE VOLTAGE
 # VEB = NF UT ln(I/IS0) - XTI UT ln(T/T0) + EG (1 - T/T0), fitted on points {temp current veb}.
 # Returns a dict of eg, nf, ln_is0 and xti.

@@ -55,14 +55,15 @@ proc stage_points {stage truth} {
     global temps
     lassign $truth w d b e c0 c1 c2 c3
     set points {}
-    foreach n {1 2 3 4 5 6 7} {
+    foreach level {0 1 2 3 4 5 6} {
         foreach t $temps {
             set ut [expr {$::fit::k_q * ($t + 273.15)}]
             set dt [expr {$t - 27.0}]
             set unit [expr {1e-7 * (1 + 0.002 * $dt - 1e-5 * $dt * $dt)}]
-            set units [expr {$stage == 3 ? $n : 4.0}]
-            set ratio [expr {8.25 * ($stage == 3 ? (24.0 + $n) / $n : 6.0)}]
-            set source [expr {0.3 + 0.01 * $n + 0.0004 * $dt}]
+            set half [expr {0.86 - 6e-4 * $dt}]
+            set units [expr {$stage == 3 ? 3 + $level * $half : 4.0}]
+            set ratio [expr {$stage == 3 ? 14.0 * (28.4 + $level * $half) / $units : 82.0}]
+            set source [expr {0.3 + 0.01 * $level + 0.0004 * $dt}]
             set volts [expr {$w * $ut * log(1 + $ratio) + $d * $ut * log($units) + $b * $source
                 + $e * $ut * log($unit / 1e-7) + $c0 + $dt * ($c1 + $dt * ($c2 + $dt * $c3))}]
             lappend points [list $t $ratio $units $source $unit $volts]
@@ -110,6 +111,80 @@ test first-order-known {dead time and time constant from the 10% and 90% times} 
     lassign [fit::first_order [expr {$delay + $tau * log(1 / 0.9)}] [expr {$delay + $tau * log(10)}]] d t
     list [near $d $delay 1e-12] [near $t $tau 1e-12]
 } -result {1 1}
+
+# UNIT SHARES
+
+set share_temps {}
+for {set t -40} {$t <= 125} {incr t 15} { lappend share_temps $t }
+
+test share-known {unit share fit recovers a cubic in T - 27 C} -body {
+    set truth {1.36 -2.5e-3 7e-6 -2.2e-8}
+    set ratios [lmap t $share_temps { fit::share_at $truth $t }]
+    set got [fit::share $share_temps $ratios]
+    list [near [lindex $got 0] 1.36 1e-9] [near [lindex $got 1] -2.5e-3 1e-9] [near [lindex $got 3] -2.2e-8 1e-12] \
+        [expr {[lindex $got end] < 1e-9}] [near [fit::share_at $got 27] 1.36 1e-9]
+} -result {1 1 1 1 1}
+
+test share-factor-two {a doubled share is fitted as doubled} -body {
+    set ratios [lmap t $share_temps { expr {2 * [fit::share_at {0.86 -6e-4 2e-6 -4.6e-9} $t]} }]
+    near [fit::share_at [fit::share $share_temps $ratios] 27] 1.72 1e-9
+} -result 1
+
+test share-sign {a share rising with temperature gives a positive slope} -body {
+    set ratios [lmap t $share_temps { fit::share_at {0.86 6e-4 0.0 0.0} $t }]
+    near [lindex [fit::share $share_temps $ratios] 1] 6e-4 1e-9
+} -result 1
+
+test share-empty {no points is an error, not a zero share} -body {
+    fit::share {} {}
+} -returnCodes error -result {unit share: 0 ratios at 0 temperatures}
+
+test share-count {a missing ratio is an error} -body {
+    fit::share {-40 27 125} {0.9 0.86}
+} -returnCodes error -result {unit share: 2 ratios at 3 temperatures}
+
+test share-garbled {a share that is not a positive number is an error} -body {
+    lmap bad {abc nan inf 0 -0.86} {
+        list [catch {fit::share {-40 27 125} [list 0.9 $bad 0.82]}]
+    }
+} -result {1 1 1 1 1}
+
+# MIRROR GROUPS
+
+# PMOS lines of the core as Magic extracts them, a dummy, other feeds and a switch among them
+proc mirror_lines {} {
+    set tail "sky130_fd_pr__pfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58"
+    set lines [list "X6 VDD VDD VDD VDD $tail w=2 l=4" "X12 VCORE PB VDD VDD $tail w=2 l=4" \
+        "X18 t1 TBB1 g3 VDD $tail w=1 l=0.5" "X149 VDD VDD VDD VDD $tail w=0.42 l=8"]
+    for {set i 0} {$i < 6} {incr i} {
+        lappend lines "X5$i t$i PB VDD VDD $tail w=1 l=4"
+        lappend lines [expr {$i == 2 ? "X6$i VDD PB f5 VDD $tail w=2 l=4" : "X6$i f5 PB VDD VDD $tail w=2 l=4"}]
+        lappend lines [expr {$i % 2 ? "X7$i VDD PB f5 VDD $tail w=0.42 l=8" : "X7$i f5 PB VDD VDD $tail w=0.42 l=8"}]
+    }
+    return $lines
+}
+
+test mirror-known {trim units, F5 units and small units each land on their own measured node} -body {
+    set deck [split [fit::mirror_groups [mirror_lines]] \n]
+    list [llength $deck] [lsearch -all -inline -glob $deck "x53 *"] [llength [lsearch -all $deck "* f5_unit *"]] \
+        [lindex [lsearch -all -inline -glob $deck "x71 *"] 0 3] [llength [lsearch -all $deck "* f5 *"]]
+} -result {18 {{x53 h3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=1 l=4}} 6 f5_small 0}
+
+test mirror-missing {a missing small unit is an error} -body {
+    fit::mirror_groups [lsearch -all -inline -not -glob [mirror_lines] "X75 *"]
+} -returnCodes error -result {mirror: 5 devices in the small group, 6 expected}
+
+test mirror-size {a trim unit of full width is an error} -body {
+    fit::mirror_groups [lmap line [mirror_lines] { expr {[string match "X54 *" $line] ? [string map {w=1 w=2} $line] : $line} }]
+} -returnCodes error -result {mirror device x54 on t4 is W=2 L=4, not W=1 L=4}
+
+test mirror-garbled {a device line without its length is an error} -body {
+    fit::mirror_groups [lmap line [mirror_lines] { expr {[string match "X62 *" $line] ? [string map {l=4 {}} $line] : $line} }]
+} -returnCodes error -result {mirror device x62 has no W or L}
+
+test mirror-empty {no lines is an error} -body {
+    fit::mirror_groups {}
+} -returnCodes error -result {mirror: 0 devices in the half group, 6 expected}
 
 # WORST ERROR
 

@@ -120,6 +120,6 @@ CR102 TRIM5 VSS 0.27f
 CR103 VCORE VREF 0.39f
 CR104 VCORE VSS 3.70f
 CR105 VDD VREF 0.16f
-CR106 VDD VSS 121.81f
+CR106 VDD VSS 122.20f
 CR107 VREF VSS 4.90f
 .ends

@@ -113,7 +113,7 @@ CR102 trim5 0 0.27f
 CR103 vcore vref 0.39f
 CR104 vcore 0 3.70f
 CR105 vdd vref 0.16f
-CR106 vdd 0 121.81f
+CR106 vdd 0 122.20f
 CR107 vref 0 4.90f
 
 * LOOP PROBES

@@ -24,7 +24,7 @@ XOTA vdd 0 db da pb ng blora_ota
 XSTART vdd 0 ena_b pb ng run blora_startup
 
 * PB LOAD
-* 39 units, as the core's stack, with their drains near the mean drain voltage of the core's units
+* 38 units, as Q1 carries, with their drains near the mean drain voltage of the core's units
 VLOAD load 0 1.3
 XL1 load pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XL2 load pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
@@ -64,7 +64,6 @@ XL35 load pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XL36 load pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XL37 load pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XL38 load pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XL39 load pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 CPB pb 0 1p
 
 .control
@@ -74,11 +73,11 @@ foreach m 0 1
   alterparam mode=$m
   reset
   dc temp -40 125 5
-  let ib = i(VLOAD)/39
+  let ib = i(VLOAD)/38
   let vsg = v(vdd) - v(pb)
   wrdata generator_temp_lp$m ib vsg
   dc VSUP 2.7 5.5 0.1
-  let ib = i(VLOAD)/39
+  let ib = i(VLOAD)/38
   wrdata generator_vdd_lp$m ib
 end
 .endc

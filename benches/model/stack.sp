@@ -21,39 +21,49 @@ XP2a g2 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XP2b g2 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XP2c g2 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XP2d g2 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XP3 g3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XP3a g3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XP3b g3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+XP3c g3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
-* trim units: level N turns the first N - 1 onto G3, the others return into S2
-XT1 t1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XT2 t2 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XT3 t3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XT4 t4 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XT5 t5 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XT6 t6 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XON1 g3 on1 t1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XON2 g3 on2 t2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XON3 g3 on3 t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XON4 g3 on4 t4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XON5 g3 on5 t5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XON6 g3 on6 t6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XOFF1 s2 off1 t1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XOFF2 s2 off2 t2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XOFF3 s2 off3 t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XOFF4 s2 off4 t4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XOFF5 s2 off5 t5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XOFF6 s2 off6 t6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* MEASURED GROUPS AS EXTRACTED
+* The six trim units, the six F5 units and the six small F5 units each reach their node through
+* a 0 V source. No node may take the name of a control vector (t0, unit), because after op the
+* node voltages hide those vectors, so the trim nodes are TR0 to TR5.
+@MIRROR@
+VH0 h0 tr0 0
+VH1 h1 tr1 0
+VH2 h2 tr2 0
+VH3 h3 tr3 0
+VH4 h4 tr4 0
+VH5 h5 tr5 0
+VF5U f5_unit f5 0
+VF5S f5_small f5 0
+
+* trim switches: level N turns the first N half units onto G3, the others return into S2
+XON0 g3 on0 tr0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XON1 g3 on1 tr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XON2 g3 on2 tr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XON3 g3 on3 tr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XON4 g3 on4 tr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XON5 g3 on5 tr5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XOFF0 s2 off0 tr0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XOFF1 s2 off1 tr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XOFF2 s2 off2 tr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XOFF3 s2 off3 tr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XOFF4 s2 off4 tr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XOFF5 s2 off5 tr5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+VON0 on0 0 0
 VON1 on1 0 0
 VON2 on2 0 0
 VON3 on3 0 0
 VON4 on4 0 0
 VON5 on5 0 0
-VON6 on6 0 0
+VOFF0 off0 0 0
 VOFF1 off1 0 0
 VOFF2 off2 0 0
 VOFF3 off3 0 0
 VOFF4 off4 0 0
 VOFF5 off5 0 0
-VOFF6 off6 0 0
 
 * stage 4: two fixed units, two steered into S4 in low power
 XP4a g4 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
@@ -63,15 +73,9 @@ XF4b f4 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XG4 g4 lp f4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XS4 s4 lpb f4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* stage 5: two fixed units, six steered into VCORE in low power
+* stage 5: two fixed units, and the F5 group above steered into VCORE in low power
 XP5a g5 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XP5b g5 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XF5a f5 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XF5b f5 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XF5c f5 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XF5d f5 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XF5e f5 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XF5f f5 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XG5 g5 lp f5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XS5 vcore lpb f5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 VLP lp 0 0
@@ -101,12 +105,12 @@ foreach m 0 1
   let level_lpb = supply * (1 - low_power)
   alter VLP dc = $&level_lp
   alter VLPB dc = $&level_lpb
-  foreach n 1 2 3 4 5 6 7
-    let units = $n
-    let i = 1
-    while i <= 6
-      let level_on = supply * (i ge units)
-      let level_off = supply * (i lt units)
+  foreach level 0 1 2 3 4 5 6
+    let on = $level
+    let i = 0
+    while i <= 5
+      let level_on = supply * (i ge on)
+      let level_off = supply * (i lt on)
       alter VON$&i dc = $&level_on
       alter VOFF$&i dc = $&level_off
       let i = i + 1
@@ -127,7 +131,11 @@ foreach m 0 1
       let v5 = v(vcore) - v(s4)
       let u1 = v(g1) - v(s1)
       let u5 = v(g5) - v(vcore)
-      echo "stack $m $n $&t $&unit $&v1 $&v2 $&v3 $&v4 $&v5 $&u1 $&u5"
+      echo "stack $m $level $&t $&unit $&v1 $&v2 $&v3 $&v4 $&v5 $&u1 $&u5"
+      let each_unit = i(VF5U) / 6
+      let half_share = (i(VH0) + i(VH1) + i(VH2) + i(VH3) + i(VH4) + i(VH5)) / 6 / each_unit
+      let small_share = i(VF5S) / each_unit
+      echo "share $m $level $&t $&half_share $&small_share"
       let t = t + 15
     end
   end

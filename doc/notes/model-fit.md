@@ -24,3 +24,34 @@ With ideal current sources at the architecture's unit counts, each block matched
 ## Result
 
 After these changes the largest error was 0.14 mV at full rate and 0.20 mV in low power at tt, 0.11 and 0.53 mV at ss_cold and 0.24 and 0.20 mV at ff_hot, in `signoff sim` runs of the bench and again in the CI run of b1abd6d, which the datasheet quotes.
+
+## The core with half trim units
+
+The core now feeds stage 3 from three fixed units and six half units (W = 1, L = 4), with a size ratio of 14, and stage 5 has an L = 1 up device and six small units (W = 0.42, L = 8) in its steered F5 group. The default code is level 3. In the model the level N (0 to 6) sets stage 3's up current to 3 + N h units and its down current to 27 + N h + s units, where h is the current of one trim unit and s that of the six small units together. The off trim units still return into S2, so Q1 and stage 1 carry 35 + 6 h + s units at every level, stage 2 carries 31 + 6 h + s, and stages 4 and 5 carry 24 + s and 20 + s.
+
+The drawn shares (h = 0.5 and s about 0.6) are far from what the kit's models give for these sizes. The stack block therefore takes the six trim units and the F5 group from the extracted core, each group behind a 0 V source, and measures both shares against the mean F5 unit at every level, temperature and mode. The fit writes each share to the fit file as a cubic in temperature for each mode, and the Q1 block uses the same count of units. The shares at 27 C are:
+
+| corner | h, full rate | h, low power | s, full rate | s, low power |
+|---|---|---|---|---|
+| tt | 0.863 | 1.011 | 1.363 | 1.957 |
+| ss_cold | 0.895 | 1.055 | 1.396 | 2.043 |
+| ff_hot | 1.083 | 1.275 | 1.782 | 2.801 |
+
+Both fall with temperature (h from 0.92 to 0.82 at full rate at tt). A half unit's share also moves by 0.7% across the levels with its drain voltage, which differs between G3 and S2, and the cubics miss single points by up to 0.6%. A separate deck at tt, with every drain held at 1.3 V, gave shares within 1.5% of these. With the drawn shares in place of the measured ones, the stage fit's worst residual rose from 0.41 to 1.22 mV and the comparison at tt missed by 1.86 mV at full rate and 3.20 mV in low power.
+
+No term of the stage fit had to change for the new sizes or for stage 5 at L = 1. The worst stage residual is 0.36 to 0.44 mV over the corners, against 0.08 mV before. At tt it lies in stage 3 in low power, and stages 4 and 5 fit to 0.1 mV.
+
+We ran the bench twice at each corner, first with the generator as it was and then with the third diode in its gate surge clamp. With the third diode the model chooses a higher level at tt and ff_hot and both TCs fall, while the shares move by less than 0.005.
+
+| generator | corner | chosen level | model TC, full rate (ppm/C) | transistors TC, full rate (ppm/C) | largest error, full rate (mV) | largest error, low power (mV) |
+|---|---|---|---|---|---|---|
+| two-diode clamp | tt | 1 | 16.6 | 16.1 | 0.17 | 0.44 |
+| two-diode clamp | ss_cold | 1 | 19.3 | 18.8 | 0.18 | 0.48 |
+| two-diode clamp | ff_hot | 2 | 20.4 | 20.0 | 0.37 | 0.24 |
+| three-diode clamp | tt | 4 | 6.9 | 6.3 | 0.30 | 0.23 |
+| three-diode clamp | ss_cold | 2 | 8.1 | 8.0 | 0.23 | 0.27 |
+| three-diode clamp | ff_hot | 4 | 7.1 | 7.7 | 0.49 | 0.22 |
+
+These figures are from `signoff sim signoff/blora.toml model --corner CORNER --samples 0 -j 1` at tt, ss_cold and ff_hot on commit d3d13ae plus the working tree, the first three before the generator's clamp change and the last three with it. The shares in the table above are from the second set. The comparison with the drawn shares was a scratch copy with h and s fixed at 0.5 and 0.6, run at tt with the earlier generator only.
+
+The planted fault of the model bench was redrawn for the new core. With it applied and the core rebuilt, LVS still matched. Stage 3's down device then carries 27 + 6 h + s units at every level, and the bench at tt missed by 5.98 mV at full rate and 6.87 mV in low power at level 1 with the earlier generator, and by 2.27 and 2.55 mV at level 4 with the new clamp. The margin is smaller at the higher level, where fewer trim units are off.
