@@ -233,8 +233,8 @@ Review of the macro floorplan and the curvature plan
 
 The plan's sections on the drawn macro and on curvature correction with a production trim were
 reviewed in the same way, against the requirements, the locked rows and the first release's
-netlists and trim tables. Findings 30, 31 and 33 concern the curvature work, which is not built
-yet, so their rows name the run that must cover them.
+netlists and trim tables. Findings 30, 31 and 33 concern the curvature work, which was built
+later with the changes reviewed below.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,9 @@ yet, so their rows name the run that must cover them.
      - major
      - Units stay equal. Finer steps come from landing parts at levels 4 to 6 or from feeding the
        units into the stage's middle node. Half a step at most 6.5 ppm/C.
-     - Not built. The trim bench's step table at every corner, with the curvature work.
+     - Row trim_step (the larger step next to the best level, at most 13 ppm/C at every corner).
+       Stage 3 has three fixed units and six equal trim units, and the corners and the 30
+       samples land at levels 2 to 4.
    * - 31
      - At the best code VREF in low power minus VREF at full rate rises by 6.5 to 7.1 mV from -40
        to 125 C, and the surge clamp bends VEB by 2.3 mV at ff and 125 C, more than a 1 mV bow
@@ -285,8 +287,10 @@ yet, so their rows name the run that must cover them.
      - major
      - Budgets for the mode tilt (3 mV) and the clamp's bend (knee clear of the working gate at
        ff and 125 C). Low-power target 25 ppm/C.
-     - Not built. The low-power TC row of the curvature work, scct_stress, scct_stress_low and
-       mode_stress.
+     - Row tc_low_fine, open at 25.34 ppm/C (finding 34), and rows scct_stress, scct_stress_low,
+       mode_stress and event_stress. The clamp's knee was raised by a third diode. The trim bench
+       prints the bow and the mode tilt, which miss their budgets (1.04 to 1.26 mV and 5.2 to
+       6.2 mV).
    * - 32
      - Low-power supply current left 30 nA of room for a correction stage that needs at least
        54 nA, and a correction current that does not follow MODE moves its stage's ratio by four.
@@ -301,5 +305,68 @@ yet, so their rows name the run that must cover them.
      - major
      - Two insertions (27 and 125 C) at the default code, with the measured slope mapped to a
        level through the per-level steps.
-     - Not built. The production trim row on the corners and the 30 samples, and a 200-sample run
-       outside CI.
+     - Rows tc_picked and tc_picked_mismatch on the trim bench's post script, and the 200-sample
+       run of make mc recorded in the datasheet.
+
+Review of the curvature correction
+----------------------------------
+
+The change to the plan (surge clamp with a third diode, stage 5 up device at L=1, stage 3 with
+three fixed units, half-width trim units and six narrow units on F5) was reviewed against the
+requirements by working cases through the candidate netlists on schematics. The design was then
+changed as the fixes say, and the trim and events benches were run again on the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The narrow PMOS mirror devices (W=1 L=4 trim units, W=0.42 L=8 units on F5) fall in
+       model bins that draw about 40% of their current from the substrate at ff with 4 V across
+       them, against 0.9% for the W=2 L=4 unit. At ff and 27 C line regulation reached 1.18 mV/V
+       at full rate and 2.38 mV/V in low power, and the mode step moved by 3.3 mV with supply.
+     - major
+     - Every PB mirror device is W=2 L=4 again. The trim units are full units, and the lift on
+       F5 comes from three pairs of units in series. The mode tilt then grew to 5.2 to 6.2 mV,
+       and the low-power TC row stays open at 25.34 ppm/C after three recorded attempts.
+     - Row linereg at every corner (0.32 to 0.38 mV/V); low power measured by the same deck at
+       0.13 to 0.15 mV/V (design note on curvature correction); rows mode_level_step and
+       tc_low_fine; signoff/pending.
+   * - 35
+     - The mode step depended on the code (5.16 mV at level 0 at ss, -40 C), because a half-width
+       unit's current relative to a full unit changes with mode.
+     - major
+     - Full W=2 L=4 trim units (finding 34).
+     - Row mode_level_step at the default code; the model's comparison at its chosen level.
+   * - 36
+     - The plan's mode-step figures named W=0.42 L=9 units while the netlist had L=8, and the
+       figures mixed schematic and extracted views.
+     - minor
+     - The narrow units were removed. Figures in the design note name their runs and views.
+     - Rows on the extraction in signoff/blora.toml.
+   * - 37
+     - The plan's unit weights were wrong: a half-width unit carried 0.84 to 0.95 of a unit and a
+       narrow unit 0.21 to 0.42, and the supply budget followed the wrong weights.
+     - minor
+     - The model measures the share of the trim units and of the series units on F5 from the
+       extracted devices at each corner and mode. Supply current is 26.86 and 7.31 uA at tt.
+     - Rows model_full, model_low, iq_full and iq_low.
+   * - 38
+     - The production trim's constants come from the three corner runs that its corner row then
+       judges, so that row is no hold-out test. The procedure did not say what the tester must
+       deliver.
+     - minor
+     - The 30 mismatch samples and the 200-sample run, which never feed the table, are the
+       hold-out tests. The procedure's note gives the accuracy the insertion needs.
+     - Rows tc_picked_mismatch; the 200-sample run in the datasheet.
+   * - 39
+     - Junction areas and comments of the candidate netlist still described the old finger
+       counts and half units.
+     - minor
+     - Areas recomputed from the finger counts, comments rewritten.
+     - LVS of blora_core.

@@ -22,8 +22,8 @@ module blora #(
     real unit_supply [0:1];             // d ln(unit)/d VDD
     real vdd_fit;                       // supply of the fit
     real q1_eg, q1_nf, q1_ln_is0, q1_xti;
-    real half_poly [0:1][0:3];          // one trim unit's current in units, against T - 27 C
-    real small_poly [0:1][0:3];         // the six small F5 units together, in units
+    real trim_poly [0:1][0:3];          // one trim unit's current in units, against T - 27 C
+    real pair_poly [0:1][0:3];          // the three series pairs on F5 together, in units
     real stage_ln [0:1][1:5];           // coefficient of UT ln(1 + r)
     real stage_up [0:1][1:5];           // coefficient of UT ln(units into the up device)
     real stage_body [0:1][1:5];         // coefficient of the stage's source voltage
@@ -39,32 +39,32 @@ module blora #(
     function automatic real size_ratio(input int stage);
         case (stage)
             1, 2: return (256.0 / 0.5) / (160.0 / 4.0);
-            3: return (336.0 / 1.0) / (96.0 / 4.0);
+            3: return (292.0 / 1.0) / (96.0 / 4.0);
             4: return (328.0 / 1.0) / (96.0 / 4.0);
             default: return (328.0 / 1.0) / (48.0 / 4.0);
         endcase
     endfunction
 
     function automatic real up_units(input int stage, input logic low, input int trimmed,
-                                     input real half_unit, input real small_units);
+                                     input real trim_unit, input real pair_units);
         case (stage)
             1, 2: return 4.0;
-            3: return 3.0 + trimmed * half_unit;
+            3: return 3.0 + trimmed * trim_unit;
             4: return low ? 2.0 : 4.0;
-            default: return low ? 2.0 : 8.0 + small_units;
+            default: return low ? 2.0 : 8.0 + pair_units;
         endcase
     endfunction
 
     // Units through the down device: its own up units, every feed above it and the off trim
     // units, which return into S2.
-    function automatic real down_units(input int stage, input int trimmed, input real half_unit,
-                                       input real small_units);
+    function automatic real down_units(input int stage, input int trimmed, input real trim_unit,
+                                       input real pair_units);
         case (stage)
-            1: return 35.0 + 6.0 * half_unit + small_units;
-            2: return 31.0 + 6.0 * half_unit + small_units;
-            3: return 27.0 + trimmed * half_unit + small_units;
-            4: return 24.0 + small_units;
-            default: return 20.0 + small_units;
+            1: return 35.0 + 6.0 * trim_unit + pair_units;
+            2: return 31.0 + 6.0 * trim_unit + pair_units;
+            3: return 27.0 + trimmed * trim_unit + pair_units;
+            4: return 24.0 + pair_units;
+            default: return 20.0 + pair_units;
         endcase
     endfunction
 
@@ -86,22 +86,22 @@ module blora #(
 
     function automatic real level(input real supply, input real celsius, input logic low,
                                   input logic [5:0] code);
-        real kelvin, ut, unit, source, stage_v, r, dt, core, half_unit, small_units, up;
+        real kelvin, ut, unit, source, stage_v, r, dt, core, trim_unit, pair_units, up;
         int trimmed;
         kelvin = celsius + 273.15;
         ut = K_Q * kelvin;
         dt = celsius - 27.0;
         trimmed = $countones(code);
-        half_unit = half_poly[low][0] + dt * (half_poly[low][1] + dt * (half_poly[low][2]
-            + dt * half_poly[low][3]));
-        small_units = small_poly[low][0] + dt * (small_poly[low][1] + dt * (small_poly[low][2]
-            + dt * small_poly[low][3]));
+        trim_unit = trim_poly[low][0] + dt * (trim_poly[low][1] + dt * (trim_poly[low][2]
+            + dt * trim_poly[low][3]));
+        pair_units = pair_poly[low][0] + dt * (pair_poly[low][1] + dt * (pair_poly[low][2]
+            + dt * pair_poly[low][3]));
         unit = unit_current(low, kelvin, supply);
-        core = veb(kelvin, down_units(1, trimmed, half_unit, small_units) * unit);
+        core = veb(kelvin, down_units(1, trimmed, trim_unit, pair_units) * unit);
         source = 0.0;
         for (int k = 1; k <= 5; k++) begin
-            up = up_units(k, low, trimmed, half_unit, small_units);
-            r = size_ratio(k) * down_units(k, trimmed, half_unit, small_units) / up;
+            up = up_units(k, low, trimmed, trim_unit, pair_units);
+            r = size_ratio(k) * down_units(k, trimmed, trim_unit, pair_units) / up;
             stage_v = stage_ln[low][k] * ut * $ln(1.0 + r)
                 + stage_up[low][k] * ut * $ln(up)
                 + stage_body[low][k] * source
@@ -166,8 +166,8 @@ module blora #(
                     if ($fscanf(fd, "%d", low) != 1) $fatal(1, "blora: no mode on a share line");
                     read_values(fd, 8);
                     for (int i = 0; i <= 3; i++) begin
-                        half_poly[low][i] = values[i];
-                        small_poly[low][i] = values[4 + i];
+                        trim_poly[low][i] = values[i];
+                        pair_poly[low][i] = values[4 + i];
                     end
                 end
                 "offset": begin

@@ -85,34 +85,35 @@ proc figure {name value} {
 }
 
 # ARCHITECTURE
-# Mirror units into each stage's up and down device at LEVEL (0 to 6) and MODE. HALF is the
-# current of one trim unit and SMALL that of the six small F5 units together, both in units.
-# Both are measured in the stack block, because neither is near its share of the drawn W/L.
-proc up_units {stage low level half small} {
+# Mirror units into each stage's up and down device at LEVEL (0 to 6) and MODE. TRIM is the
+# current of one trim unit and PAIRS that of the three series pairs on F5 together, both in
+# units, measured in the stack block against the mean F5 unit. A pair carries about half a unit,
+# and its share differs between the modes by 7%.
+proc up_units {stage low level trim pairs} {
     switch $stage {
         1 - 2 { return 4.0 }
-        3 { return [expr {3.0 + $level * $half}] }
+        3 { return [expr {3.0 + $level * $trim}] }
         4 { return [expr {$low ? 2.0 : 4.0}] }
-        5 { return [expr {$low ? 2.0 : 8.0 + $small}] }
+        5 { return [expr {$low ? 2.0 : 8.0 + $pairs}] }
     }
 }
 # Units through the down device: its own up units, every feed above it and the off trim units,
 # which return into S2
-proc down_units {stage level half small} {
+proc down_units {stage level trim pairs} {
     switch $stage {
-        1 { return [expr {35.0 + 6 * $half + $small}] }
-        2 { return [expr {31.0 + 6 * $half + $small}] }
-        3 { return [expr {27.0 + $level * $half + $small}] }
-        4 { return [expr {24.0 + $small}] }
-        5 { return [expr {20.0 + $small}] }
+        1 { return [expr {35.0 + 6 * $trim + $pairs}] }
+        2 { return [expr {31.0 + 6 * $trim + $pairs}] }
+        3 { return [expr {27.0 + $level * $trim + $pairs}] }
+        4 { return [expr {24.0 + $pairs}] }
+        5 { return [expr {20.0 + $pairs}] }
     }
 }
 # Q1 carries stage 1's down current
-proc q1_units {half small} {
-    return [down_units 1 0 $half $small]
+proc q1_units {trim pairs} {
+    return [down_units 1 0 $trim $pairs]
 }
 # S_up/S_down as drawn
-set size_ratio [dict create 1 [expr {512 / 40.0}] 2 [expr {512 / 40.0}] 3 [expr {336 / 24.0}] \
+set size_ratio [dict create 1 [expr {512 / 40.0}] 2 [expr {512 / 40.0}] 3 [expr {292 / 24.0}] \
     4 [expr {328 / 24.0}] 5 [expr {328 / 12.0}]]
 
 # Control-language form of Q1's current in units against T - 27 C, both modes
@@ -121,8 +122,8 @@ proc q1_lines {} {
     set lines {}
     foreach mode {0 1} {
         set offset 0.0
-        foreach name {n0 n1 n2 n3} half [dict get $shares $mode half] small [dict get $shares $mode small] {
-            lappend lines "let ${name}_$mode = [expr {[q1_units $half $small] - $offset}]"
+        foreach name {n0 n1 n2 n3} trim [dict get $shares $mode trim] pairs [dict get $shares $mode pairs] {
+            lappend lines "let ${name}_$mode = [expr {[q1_units $trim $pairs] - $offset}]"
             set offset [q1_units 0.0 0.0]
         }
     }
@@ -163,7 +164,7 @@ if {[catch {
     if {[llength $share_rows] != 168} { error "stack: [llength $share_rows] share points, 168 expected" }
     foreach mode $modes {
         set group_rows [lmap row $share_rows { expr {[lindex $row 0] == $mode ? $row : [continue]} }]
-        foreach group {half small} column {3 4} {
+        foreach group {trim pairs} column {3 4} {
             set p [fit::share [fit::column $group_rows 2] [fit::column $group_rows $column]]
             dict set shares $mode $group [lrange $p 0 3]
             figure ${group}_units_[dict get $mode_name $mode] [format %.4f [fit::share_at $p 27.0]]
@@ -192,10 +193,10 @@ if {[catch {
                 if {$low != $mode} { continue }
                 set source 0.0
                 for {set k 1} {$k < $stage} {incr k} { set source [expr {$source + [lindex $row [expr {$k + 3}]]}] }
-                set half [fit::share_at [dict get $shares $low half] $t]
-                set small [fit::share_at [dict get $shares $low small] $t]
-                set units [up_units $stage $low $level $half $small]
-                set ratio [expr {[dict get $size_ratio $stage] * [down_units $stage $level $half $small] / $units}]
+                set trim [fit::share_at [dict get $shares $low trim] $t]
+                set pairs [fit::share_at [dict get $shares $low pairs] $t]
+                set units [up_units $stage $low $level $trim $pairs]
+                set ratio [expr {[dict get $size_ratio $stage] * [down_units $stage $level $trim $pairs] / $units}]
                 lappend points [list $t $ratio $units $source $unit_amps [lindex $row [expr {$stage + 3}]]]
             }
             set p [fit::stage $stage $points]
@@ -243,7 +244,7 @@ if {[catch {
     foreach mode $modes {
         foreach stage {1 2 3 4 5} { puts $handle "stage $mode $stage [dict get $stages $mode $stage]" }
     }
-    foreach mode $modes { puts $handle "share $mode [dict get $shares $mode half] [dict get $shares $mode small]" }
+    foreach mode $modes { puts $handle "share $mode [dict get $shares $mode trim] [dict get $shares $mode pairs]" }
     foreach mode $modes { puts $handle "offset $mode [dict get $offsets $mode]" }
     puts $handle "start [expr {1e9 * $delay}] [expr {1e9 * $tau_start}]"
     puts $handle "mode_tau [expr {1e9 * $tau_full}] [expr {1e9 * $tau_low}]"

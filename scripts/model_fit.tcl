@@ -193,36 +193,66 @@ proc fit::share_at {coefficients temp} {
 
 # MEASURED MIRROR GROUPS
 # The trim units and the F5 group among the core's PMOS lines, each group on a node of its own
-# (H0 to H5, F5_UNIT, F5_SMALL) for a 0 V source that measures it. Returns the deck's lines.
+# for a 0 V source that measures it: trim unit i on Hi, the six F5 units on F5_UNIT, and the
+# series pairs on F5_PAIRS at their outer device. Every device must be a W=2 L=4 unit. Returns
+# the deck's lines.
 proc fit::mirror_groups {lines} {
-    set groups [dict create half {} unit {} small {}]
-    set sizes {half {1 4} unit {2 4} small {0.42 8}}
+    set devices {}
+    set inner {}
     foreach line $lines {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
         lassign $fields name drain gate source
         if {$gate ne "pb"} { continue }
-        set node [expr {$drain eq "vdd" ? $source : $drain}]
         if {![regexp {\mw=([0-9.]+)} $fields -> width] || ![regexp {\ml=([0-9.]+)} $fields -> length]} {
             error "mirror device $name has no W or L"
         }
-        if {[regexp {^t([0-5])$} $node -> index]} {
-            set group half
-            set measured h$index
-        } elseif {$node eq "f5"} {
-            set group [expr {$length == 8 ? "small" : "unit"}]
-            set measured f5_$group
+        lappend devices [list $name $drain $source $width $length $fields]
+        foreach terminal [list $drain $source] other [list $source $drain] {
+            if {$other eq "vdd"} { dict lappend inner $terminal $name }
+        }
+    }
+
+    # Magic may name either channel terminal the drain, and it leaves a pair's inner node unnamed
+    set groups [dict create trim {} unit {} pairs {}]
+    set outer {}
+    foreach device $devices {
+        lassign $device name drain source width length fields
+        set channel [lsort [list $drain $source]]
+        if {[regexp {^t([0-5])$} [lindex $channel 0] -> index] && [lindex $channel 1] eq "vdd"} {
+            lassign [list trim t$index h$index] group node measured
+        } elseif {$channel eq {f5 vdd}} {
+            lassign {unit f5 f5_unit} group node measured
+        } elseif {"f5" in $channel && "vdd" ni $channel} {
+            lassign {pairs f5 f5_pairs} group node measured
+            set middle [lindex [lsearch -all -inline -not -exact $channel f5] 0]
+            set feeds [expr {[dict exists $inner $middle] ? [dict get $inner $middle] : {}}]
+            if {$middle eq "" || [llength $feeds] != 1 || $middle in [dict keys $outer]} {
+                error "mirror device $name on f5 is not the outer device of one series pair"
+            }
+            dict set outer $middle [lindex $feeds 0]
         } else {
             continue
         }
-        lassign [dict get $sizes $group] drawn_w drawn_l
-        if {$width != $drawn_w || $length != $drawn_l} {
-            error "mirror device $name on $node is W=$width L=$length, not W=$drawn_w L=$drawn_l"
+        if {$width != 2 || $length != 4} {
+            error "mirror device $name on $node is W=$width L=$length, not W=2 L=4"
         }
-        set terminals [lmap terminal [list $drain $gate $source] { expr {$terminal eq $node ? $measured : $terminal} }]
+        set terminals [lmap terminal [list $drain pb $source] { expr {$terminal eq $node ? $measured : $terminal} }]
         dict lappend groups $group [join [list $name {*}$terminals {*}[lrange $fields 4 end]]]
     }
-    dict for {group found} $groups {
-        if {[llength $found] != 6} { error "mirror: [llength $found] devices in the $group group, 6 expected" }
+
+    # inner devices of the pairs, as extracted
+    dict for {middle name} $outer {
+        set device [lsearch -inline -exact -index 0 $devices $name]
+        lassign $device name drain source width length fields
+        if {$width != 2 || $length != 4} {
+            error "mirror device $name on $middle is W=$width L=$length, not W=2 L=4"
+        }
+        dict lappend groups pairs [join $fields]
+    }
+
+    foreach {group count} {trim 6 unit 6 pairs 6} {
+        set found [llength [dict get $groups $group]]
+        if {$found != $count} { error "mirror: $found devices in the $group group, $count expected" }
     }
     return [join [concat {*}[dict values $groups]] \n]
 }

@@ -60,9 +60,9 @@ proc stage_points {stage truth} {
             set ut [expr {$::fit::k_q * ($t + 273.15)}]
             set dt [expr {$t - 27.0}]
             set unit [expr {1e-7 * (1 + 0.002 * $dt - 1e-5 * $dt * $dt)}]
-            set half [expr {0.86 - 6e-4 * $dt}]
-            set units [expr {$stage == 3 ? 3 + $level * $half : 4.0}]
-            set ratio [expr {$stage == 3 ? 14.0 * (28.4 + $level * $half) / $units : 82.0}]
+            set trim [expr {0.98 - 6e-4 * $dt}]
+            set units [expr {$stage == 3 ? 3 + $level * $trim : 4.0}]
+            set ratio [expr {$stage == 3 ? 292 / 24.0 * (28.5 + $level * $trim) / $units : 82.0}]
             set source [expr {0.3 + 0.01 * $level + 0.0004 * $dt}]
             set volts [expr {$w * $ut * log(1 + $ratio) + $d * $ut * log($units) + $b * $source
                 + $e * $ut * log($unit / 1e-7) + $c0 + $dt * ($c1 + $dt * ($c2 + $dt * $c3))}]
@@ -151,40 +151,65 @@ test share-garbled {a share that is not a positive number is an error} -body {
 
 # MIRROR GROUPS
 
-# PMOS lines of the core as Magic extracts them, a dummy, other feeds and a switch among them
+# PMOS lines of the core as Magic extracts them: a dummy, other feeds, a switch, the trim units,
+# the F5 units (one with its channel reversed) and three series pairs on unnamed inner nodes,
+# drawn with either terminal first
 proc mirror_lines {} {
     set tail "sky130_fd_pr__pfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58"
     set lines [list "X6 VDD VDD VDD VDD $tail w=2 l=4" "X12 VCORE PB VDD VDD $tail w=2 l=4" \
-        "X18 t1 TBB1 g3 VDD $tail w=1 l=0.5" "X149 VDD VDD VDD VDD $tail w=0.42 l=8"]
+        "X18 t1 TBB1 g3 VDD $tail w=1 l=0.5" "X20 g3 PB VDD VDD $tail w=2 l=4"]
     for {set i 0} {$i < 6} {incr i} {
-        lappend lines "X5$i t$i PB VDD VDD $tail w=1 l=4"
+        lappend lines "X5$i t$i PB VDD VDD $tail w=2 l=4"
         lappend lines [expr {$i == 2 ? "X6$i VDD PB f5 VDD $tail w=2 l=4" : "X6$i f5 PB VDD VDD $tail w=2 l=4"}]
-        lappend lines [expr {$i % 2 ? "X7$i VDD PB f5 VDD $tail w=0.42 l=8" : "X7$i f5 PB VDD VDD $tail w=0.42 l=8"}]
+    }
+    foreach pair {a b c} outer {"f5 PB net_a" "net_b PB f5" "f5 PB net_c"} inner {"net_a PB VDD" "VDD PB net_b" "net_c PB VDD"} {
+        lappend lines "X7$pair $outer VDD $tail w=2 l=4" "X8$pair $inner VDD $tail w=2 l=4"
     }
     return $lines
 }
 
-test mirror-known {trim units, F5 units and small units each land on their own measured node} -body {
+proc edit_line {lines name from to} {
+    lmap line $lines { expr {[string match "$name *" $line] ? [string map [list $from $to] $line] : $line} }
+}
+
+test mirror-known {trim units, F5 units and series pairs each land on their own measured node} -body {
     set deck [split [fit::mirror_groups [mirror_lines]] \n]
     list [llength $deck] [lsearch -all -inline -glob $deck "x53 *"] [llength [lsearch -all $deck "* f5_unit *"]] \
-        [lindex [lsearch -all -inline -glob $deck "x71 *"] 0 3] [llength [lsearch -all $deck "* f5 *"]]
-} -result {18 {{x53 h3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=1 l=4}} 6 f5_small 0}
+        [lrange [lsearch -inline -glob $deck "x7b *"] 1 3] [lrange [lsearch -inline -glob $deck "x8b *"] 1 3] \
+        [llength [lsearch -all $deck "* f5_pairs *"]] [llength [lsearch -all $deck "* f5 *"]]
+} -result {18 {{x53 h3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=4}} 6 {net_b pb f5_pairs} {vdd pb net_b} 3 0}
 
-test mirror-missing {a missing small unit is an error} -body {
-    fit::mirror_groups [lsearch -all -inline -not -glob [mirror_lines] "X75 *"]
-} -returnCodes error -result {mirror: 5 devices in the small group, 6 expected}
+test mirror-missing-inner {a pair without its device to VDD is an error} -body {
+    fit::mirror_groups [lsearch -all -inline -not -glob [mirror_lines] "X8c *"]
+} -returnCodes error -result {mirror device x7c on f5 is not the outer device of one series pair}
 
-test mirror-size {a trim unit of full width is an error} -body {
-    fit::mirror_groups [lmap line [mirror_lines] { expr {[string match "X54 *" $line] ? [string map {w=1 w=2} $line] : $line} }]
-} -returnCodes error -result {mirror device x54 on t4 is W=2 L=4, not W=1 L=4}
+test mirror-missing-pair {a missing pair is an error} -body {
+    fit::mirror_groups [lsearch -all -inline -not -glob [mirror_lines] "X?a *"]
+} -returnCodes error -result {mirror: 4 devices in the pairs group, 6 expected}
+
+test mirror-shared-inner {two outer devices on one inner node are an error} -body {
+    fit::mirror_groups [edit_line [lsearch -all -inline -not -glob [mirror_lines] "X8c *"] X7c net_c net_a]
+} -returnCodes error -result {mirror device x7c on f5 is not the outer device of one series pair}
+
+test mirror-unit-open {an F5 unit whose other end is not VDD is an error, not a pair} -body {
+    fit::mirror_groups [edit_line [mirror_lines] X61 VDD net_d]
+} -returnCodes error -result {mirror device x61 on f5 is not the outer device of one series pair}
+
+test mirror-size {a trim unit of half width is an error} -body {
+    fit::mirror_groups [edit_line [mirror_lines] X54 w=2 w=1]
+} -returnCodes error -result {mirror device x54 on t4 is W=1 L=4, not W=2 L=4}
+
+test mirror-inner-size {a pair's inner device of another length is an error} -body {
+    fit::mirror_groups [edit_line [mirror_lines] X8a l=4 l=8]
+} -returnCodes error -result {mirror device x8a on net_a is W=2 L=8, not W=2 L=4}
 
 test mirror-garbled {a device line without its length is an error} -body {
-    fit::mirror_groups [lmap line [mirror_lines] { expr {[string match "X62 *" $line] ? [string map {l=4 {}} $line] : $line} }]
+    fit::mirror_groups [edit_line [mirror_lines] X62 l=4 {}]
 } -returnCodes error -result {mirror device x62 has no W or L}
 
 test mirror-empty {no lines is an error} -body {
     fit::mirror_groups {}
-} -returnCodes error -result {mirror: 0 devices in the half group, 6 expected}
+} -returnCodes error -result {mirror: 0 devices in the trim group, 6 expected}
 
 # WORST ERROR
 

@@ -5,7 +5,8 @@ BLORA model fit: Q1 emitter-base voltage at the stack current of each mode
 .option reltol=1e-5
 
 * Q1 AS DRAWN
-* every unit of the mirror returns through Q1, with the trim and small units at their measured shares
+* every unit of the mirror returns through Q1, with the trim units and the series pairs at their
+* measured shares
 @Q1@
 IQ 0 s0 4u
 

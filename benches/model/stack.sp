@@ -26,9 +26,9 @@ XP3b g3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XP3c g3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
 * MEASURED GROUPS AS EXTRACTED
-* The six trim units, the six F5 units and the six small F5 units each reach their node through
-* a 0 V source. No node may take the name of a control vector (t0, unit), because after op the
-* node voltages hide those vectors, so the trim nodes are TR0 to TR5.
+* The six trim units, the six F5 units and the three series pairs on F5 each reach their node
+* through a 0 V source. No node may take the name of a control vector (t0, unit), because after
+* op the node voltages hide those vectors, so the trim nodes are TR0 to TR5.
 @MIRROR@
 VH0 h0 tr0 0
 VH1 h1 tr1 0
@@ -37,9 +37,9 @@ VH3 h3 tr3 0
 VH4 h4 tr4 0
 VH5 h5 tr5 0
 VF5U f5_unit f5 0
-VF5S f5_small f5 0
+VF5P f5_pairs f5 0
 
-* trim switches: level N turns the first N half units onto G3, the others return into S2
+* trim switches: level N turns the first N trim units onto G3, the others return into S2
 XON0 g3 on0 tr0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XON1 g3 on1 tr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XON2 g3 on2 tr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -133,9 +133,9 @@ foreach m 0 1
       let u5 = v(g5) - v(vcore)
       echo "stack $m $level $&t $&unit $&v1 $&v2 $&v3 $&v4 $&v5 $&u1 $&u5"
       let each_unit = i(VF5U) / 6
-      let half_share = (i(VH0) + i(VH1) + i(VH2) + i(VH3) + i(VH4) + i(VH5)) / 6 / each_unit
-      let small_share = i(VF5S) / each_unit
-      echo "share $m $level $&t $&half_share $&small_share"
+      let trim_share = (i(VH0) + i(VH1) + i(VH2) + i(VH3) + i(VH4) + i(VH5)) / 6 / each_unit
+      let pair_share = i(VF5P) / each_unit
+      echo "share $m $level $&t $&trim_share $&pair_share"
       let t = t + 15
     end
   end

@@ -1,11 +1,12 @@
 # BLORA voltage reference
 
-BLORA is a resistorless, buffered 1.23 V reference for the sensor-interface ADC of an automotive SKY130 chip. It adds the emitter-base voltage of one vertical PNP (pnp_05v5) to the PTAT drops of five stacked self-cascode composite transistors (SCCTs) of nfet_01v8 in weak inversion. A self-biased current generator sets every current in the IP, a capacitor-released start-up kicks it, and a two-stage Miller buffer drives VREF into the ADC's 100 pF. Seven trim levels set the temperature coefficient, and a low-power mode divides every current by four while keeping VREF within a millivolt.
+BLORA is a resistorless, buffered 1.26 V reference for the sensor-interface ADC of an automotive SKY130 chip. It adds the emitter-base voltage of one vertical PNP (pnp_05v5) to the PTAT drops of five stacked self-cascode composite transistors (SCCTs) of nfet_01v8 in weak inversion. A self-biased current generator sets every current in the IP, a capacitor-released start-up kicks it, and a two-stage Miller buffer drives VREF into the ADC's 100 pF. Seven trim levels set the temperature coefficient, and a low-power mode divides every current by four while keeping VREF within 4 mV of its full-rate level.
 
-- 1.230 V at the default level, tt, 27 C
-- TC after trim 18 to 26 ppm/C at full rate over -40 to 125 C at every corner, 22 to 26 ppm/C over 30 mismatch samples
-- 26.4 uA at full rate, 7.2 uA in low power (3.3 V, tt)
-- PSRR 47 dB at 1 kHz, 45 uVrms of noise from 10 Hz to 100 kHz at full rate
+- 1.263 V at the default level, tt, 27 C
+- TC after trim 5.4 to 8.8 ppm/C at full rate over -40 to 125 C at every corner, 4.9 to 7.5 ppm/C over 30 mismatch samples
+- a two-temperature production trim that picks a code within 8.7 ppm/C in every one of the 30 samples
+- 26.9 uA at full rate, 7.3 uA in low power (3.3 V, tt)
+- PSRR 47 dB at 1 kHz, 44 uVrms of noise from 10 Hz to 100 kHz at full rate
 - no resistor, no external component except the ADC's load
 - one drawn macro of 296 um by 149 um (0.0441 mm2) with its LEF and xschem symbol
 
@@ -49,50 +50,53 @@ EN, MODE and TRIM are static CMOS levels of VDD. Any TRIM pattern is legal, beca
 
 ## Electrical characteristics
 
-Minimum and maximum are taken over the three corners of the specification: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistance and capacitance) and ff_hot (ff, 5.5 V, 125 C, low resistance and capacitance). Typical is tt. Where a row fixes its own supply, temperature, mode or ramp, the worst value over those settings is given. The default level is 2 and the load is 100 pF.
+Minimum and maximum are taken over the three corners of the specification: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistance and capacitance) and ff_hot (ff, 5.5 V, 125 C, low resistance and capacitance). Typical is tt. Where a row fixes its own supply, temperature, mode or ramp, the worst value over those settings is given. The default level is 3 and the load is 100 pF.
 
 The source column says what was simulated:
 - extracted: the whole reference in ngspice, with all six blocks from their extracted layout and the routes between them from the macro's extraction;
 - schematic: every block from its schematic;
 - model: the real-number model in Icarus, fitted at that corner.
 
-Run A is the CI run of commit 914c8ff (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/blora.toml`, 2026-12-25, SIGNOFF PASS), whose figures equal those of the CI run of commit 9bddd61. Run B is `make plots` of commit 9bddd61, with its plot bench of VREF over temperature run again with node shunts at commit 743f4e2. Its runs are listed in `doc/plots/RUN.md`.
+Run A is CIRUN (`signoff run signoff/blora.toml`, SIGNOFF OPEN with the one row of `signoff/pending`). Run B is `make plots` of commit PLOTCOMMIT, whose runs are listed in `doc/plots/RUN.md`. Run P is `make mc SAMPLES=200 SEED=7` of the same design.
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| VREF | default level, after start-up | 1.215 | 1.230 | 1.239 | V | extracted, A |
-| TC, full rate | best level (1 at tt and ss_cold, 2 at ff_hot), box method, -40 to 125 C | 18.0 | 25.7 | 25.7 | ppm/C | extracted, A |
-| TC, low power | at the full-rate level | 23.5 | 41.1 | 41.1 | ppm/C | extracted, A |
-| TC under mismatch | 30 fixed-seed samples at tt, best level each | 22.2 | | 26.0 | ppm/C | extracted, A |
-| samples within 80 ppm/C | same 30 samples | | 30 of 30 | | | extracted, A |
-| VREF step between modes | default level, the corner's temperature | 2.16 | 3.56 | 4.27 | mV | extracted, A |
-| line regulation | 2.7 to 5.5 V at 27 C, full rate | 0.39 | 0.42 | 0.47 | mV/V | extracted, A |
-| PSRR at 1 kHz | full rate | 47.1 | 47.9 | 47.9 | dB | extracted, A |
-| PSRR at 1 kHz | low power, tt only | | 35.7 | | dB | extracted, B |
-| supply current, full rate | 3.3 V, tt only | | 26.4 | | uA | extracted, A |
-| supply current, low power | 3.3 V, tt only | | 7.18 | | uA | extracted, A |
-| supply current, full rate, at the corner's supply | tb bench after start-up | 22.8 | 26.4 | 27.0 | uA | extracted, A |
-| generator current I_B, full rate / low power | 2.7 V at the corner's temperature | 82.9 / 23.1 | 100.2 / 25.1 | 105.9 / 25.2 | nA | extracted, A |
-| I_B spread, sigma/mean | 30 samples at tt, 2.7 V, full rate / low power | | 0.046 / 0.056 | | | extracted, A |
-| I_B change over supply | 2.7 to 5.5 V, both modes | 1.06 | 1.06 | 2.31 | % | extracted, A |
-| start-up, VCORE within 1% | from the end of a 10 us ramp to the corner's supply; a 1 ms ramp gives 0 to 21 | 39.1 | 129.4 | 228.5 | us | extracted, A |
-| settling, VREF within 0.5% | from the start of a 10 us ramp to 2.7 V, full rate | 186.9 | 230.0 | 259.3 | us | extracted, A |
-| recovery after EN low for 100 us | VREF within 0.5%, worse mode | 89.3 | 186.1 | 295.5 | us | extracted, A |
-| recovery after a MODE change | worst direction, within 0.5% | 12.2 | 17.4 | 19.5 | us | extracted, A |
-| recovery after a dip to 1.0 V for 200 us | EN high, within 0.5%, worse mode | 65.2 | 92.0 | 95.6 | us | extracted, A |
-| VREF with EN low | | | 0.10 | 0.42 | uV | extracted, A |
-| buffer phase margin | into 100 pF, worse mode | 51.5 | 55.1 | 58.9 | deg | extracted, A |
-| generator loop phase margin | worse mode | 63.6 | 70.4 | 73.8 | deg | extracted, A |
-| output noise, full rate | 10 Hz to 100 kHz, from .noise, tt only | | 44.5 | | uVrms | extracted, A |
-| output noise, low power | 10 Hz to 100 kHz, from .noise, tt only | | 90.3 | | uVrms | extracted, A |
-| largest nfet_01v8 terminal pair, start-up at 5.5 V | full rate, 10 us and 1 ms ramps | 1.12 | 1.25 | 1.45 | V | extracted, A |
-| the same in low power | | 1.36 | 1.47 | 1.55 | V | extracted, A |
-| generator's triode gate through MODE changes | 5.5 V | 1.28 | 1.37 | 1.39 | V | extracted, A |
-| the same through EN, MODE and dip events in both modes | 5.5 V | 1.39 | 1.50 | 1.57 | V | extracted, A |
-| smallest up-device VDS/UT | -40 to 125 C, both modes, every level | 5.68 | 6.20 | 6.70 | | extracted, A |
-| model against transistors, full rate | largest error over -40 to 125 C at the model's chosen level | 0.14 | 0.15 | 0.27 | mV | model and extracted, A |
-| model against transistors, low power | same | 0.29 | 0.29 | 0.74 | mV | model and extracted, A |
-| start-up after EN, VREF within 0.5% | default level, the corner's supply | 58 | 147 | 244 | us | model, A |
+| VREF | default level, after start-up | 1.250 | 1.263 | 1.275 | V | extracted, A |
+| TC, full rate | best level (4 at tt and ff_hot, 3 at ss_cold), box method, -40 to 125 C | 5.41 | 6.77 | 8.83 | ppm/C | extracted, A |
+| TC, low power | at the full-rate level | 24.36 | 25.26 | 25.34 | ppm/C | extracted, A |
+| TC at the level picked by the production trim | full rate | 5.41 | 6.77 | 9.06 | ppm/C | extracted, A |
+| TC under mismatch | 30 fixed-seed samples at tt, best level each | 4.92 | | 7.52 | ppm/C | extracted, A |
+| the same at the picked level | same 30 samples | 4.92 | | 8.65 | ppm/C | extracted, A |
+| samples within 15 ppm/C at the best level, within 20 at the picked level | same 30 samples | | 30 and 30 of 30 | | | extracted, A |
+| bow of VREF(T) after the best straight line | full rate / low power, best level | 1.04 / 2.07 | 1.04 / 2.20 | 1.26 / 2.42 | mV | extracted, A |
+| VREF in low power less full rate over temperature | range from -40 to 125 C, best level | 5.21 | 6.05 | 6.23 | mV | extracted, A |
+| trim step next to the best level | larger of the two neighbours | 8.58 | 8.77 | 10.89 | ppm/C | extracted, A |
+| VREF step between modes | default level, the corner's temperature | 1.11 | 2.44 | 3.73 | mV | extracted, A |
+| line regulation | 2.7 to 5.5 V at 27 C, full rate | 0.32 | 0.34 | 0.38 | mV/V | extracted, A |
+| PSRR at 1 kHz | full rate | 47.2 | 47.9 | 47.9 | dB | extracted, A |
+| supply current, full rate | 3.3 V, tt only | | 26.86 | | uA | extracted, A |
+| supply current, low power | 3.3 V, tt only | | 7.31 | | uA | extracted, A |
+| supply current, full rate, at the corner's supply | tb bench after start-up | 23.1 | 26.9 | 30.1 | uA | extracted, A |
+| generator current I_B, full rate / low power | 2.7 V at the corner's temperature | 82.9 / 23.1 | 100.7 / 25.2 | 116.1 / 27.6 | nA | extracted, A |
+| I_B spread, sigma/mean | 30 samples at tt, 2.7 V, full rate / low power | | 0.062 / 0.065 | | | extracted, A |
+| I_B change over supply | 2.7 to 5.5 V, both modes | 1.08 | 1.08 | 2.48 | % | extracted, A |
+| start-up, VCORE within 1% | from the end of a 10 us ramp to the corner's supply; a 1 ms ramp gives 0 to 23 | 41.2 | 130.5 | 230.3 | us | extracted, A |
+| settling, VREF within 0.5% | from the start of a 10 us ramp to 2.7 V, full rate | 189.1 | 231.1 | 260.6 | us | extracted, A |
+| recovery after EN low for 100 us | VREF within 0.5%, worse mode | 85.4 | 187.5 | 296.2 | us | extracted, A |
+| recovery after a MODE change | worst direction, within 0.5% | 16.6 | 18.2 | 20.9 | us | extracted, A |
+| recovery after a dip to 1.0 V for 200 us | EN high, within 0.5%, worse mode | 61.2 | 91.8 | 93.6 | us | extracted, A |
+| buffer phase margin | into 100 pF, worse mode | 51.2 | 55.0 | 58.7 | deg | extracted, A |
+| generator loop phase margin | worse mode | 66.0 | 70.8 | 74.0 | deg | extracted, A |
+| output noise, full rate | 10 Hz to 100 kHz, from .noise, tt only | | 43.5 | | uVrms | extracted, A |
+| output noise, low power | 10 Hz to 100 kHz, from .noise, tt only | | 87.2 | | uVrms | extracted, A |
+| largest nfet_01v8 terminal pair, start-up at 5.5 V | full rate, 10 us and 1 ms ramps | 1.16 | 1.16 | 1.36 | V | extracted, A |
+| the same in low power | | 1.44 | 1.48 | 1.54 | V | extracted, A |
+| generator's triode gate through MODE changes | 5.5 V | 1.28 | 1.38 | 1.50 | V | extracted, A |
+| the same through EN, MODE and dip events in both modes | 5.5 V | 1.50 | 1.52 | 1.56 | V | extracted, A |
+| smallest up-device VDS/UT | -40 to 125 C, both modes, every level | 5.85 | 6.35 | 6.84 | | extracted, A |
+| model against transistors, full rate | largest error over -40 to 125 C at the model's chosen level | 0.21 | 0.32 | 0.46 | mV | model and extracted, A |
+| model against transistors, low power | same | 0.19 | 0.22 | 0.28 | mV | model and extracted, A |
+| start-up after EN, VREF within 0.5% | default level, the corner's supply | 58 | 148 | 246 | us | model, A |
 
 ## Typical curves
 
@@ -102,7 +106,7 @@ All curves are at tt from run B, with every block simulated from its extraction.
 
 ![VREF over temperature at every level, low power](plot_vref_trim_low.png)
 
-In low power VREF bends upward above 110 C at every level, by about 2 mV at 125 C against the slope it has from 95 to 110 C. An earlier run traced about 0.5 mV of it to the generator's current, which turns up there too. The rest was not traced.
+In low power VREF bends upward above 110 C at every level. The design note on where the curvature comes from traces it to junction leakage: the drains of the stack's up devices leak into the p-well, which is 5% of stage 5's up current at 125 C in low power, and leakage on the generator's branch B raises I_B by about 2%.
 
 ![PSRR against frequency](plot_psrr.png)
 
@@ -114,9 +118,9 @@ PSRR at 1 kHz is 47.9 dB at full rate and 35.7 dB in low power. The specificatio
 
 ## Trim
 
-TRIM sets how many of the six switched units of stage 3 feed its up device. Fewer units raise the stage's current ratio and so the PTAT slope of VREF. The level is the number of high TRIM lines. Level 2 (000011) is the default and gives the smallest TC at ff_hot, and level 1 gives it at tt and ss_cold.
+TRIM sets how many of the six switched units of stage 3 feed its up device, on top of three units that always do. Fewer units raise the stage's current ratio and so the PTAT slope of VREF. The level is the number of high TRIM lines. Level 3 (000111) is the default. The best full-rate level is 4 at tt and ff_hot and 3 at ss_cold (run A), and 3 or 4 in each of the 30 mismatch samples.
 
-Each step up lowers VREF, by 19 mV from level 0 to 1 and by 3.4 mV from level 5 to 6 at tt, and makes the curve more CTAT. The change of VREF from 27 to 125 C moves by 6.6 mV from level 0 to 1 and by 1.1 mV from level 5 to 6. A part's level can therefore be chosen from VREF at two temperatures at the default level, with the tables below giving what each other level does at each corner. A production trim procedure is not part of this release.
+Each step up lowers VREF and makes the curve more CTAT. The step of the box slope is 18.2, 13.6, 10.7, 8.8, 7.3 and 6.2 ppm/C from level 0 to 6 at tt (run A), so a part that lands at levels 2 to 5 is within 5.5 ppm/C of its best slope. A part's level is picked in production from VREF at 27 and 125 C at the default level (`doc/production_trim.md`). That note gives the procedure, the accuracy it needs and its yield, including run P.
 
 The tables below are `doc/trim_table.md`, which `make plots` writes with `doc/plots/trim_table.tcl` from run B. Full-rate figures and the low-power VREF at 27 C and TC come from the trim bench (an operating point every 15 C), and the low-power VREF at -40 and 125 C from the plot bench that solves an operating point every 5 C.
 
@@ -166,11 +170,11 @@ The best full-rate level at ff_hot is level 2.
 
 `model/blora.sv` is a real-number SystemVerilog model of the whole IP. It computes VREF from the equation of the core:
 
-VREF = VEB(39 I_unit, T) + sum over k of V_k + V_OS
+VREF = VEB(I_Q1, T) + sum over k of V_k + V_OS
 
-- VEB = NF UT ln(I/IS0) - XTI UT ln(T/T0) + EG (1 - T/T0), at the current of the 39 mirror units that return through Q1.
+- VEB = NF UT ln(I/IS0) - XTI UT ln(T/T0) + EG (1 - T/T0), at the current of every mirror unit, trim unit and series pair that returns through Q1 (35 + 6h + s units).
 - I_unit(T, VDD) is the generator's unit current, a fitted quintic of ln I against temperature with a supply coefficient.
-- V_k = w_k UT ln(1 + r_k) + the stage's departure from the weak-inversion law. r_k is the drawn size ratio times the unit ratio I_down/I_up, counted from TRIM (stage 3) and MODE (stages 4 and 5) exactly as the mirror is wired. The departure is a cubic in temperature, a term in UT ln(I_unit) for the inversion level, and for stages 3 to 5 the terms that the level moves.
+- V_k = w_k UT ln(1 + r_k) + the stage's departure from the weak-inversion law. r_k is the drawn size ratio times the unit ratio I_down/I_up, counted from TRIM (stage 3, 3 + n h units on the up device) and MODE (stages 4 and 5) exactly as the mirror is wired. h is one trim unit's current and s that of the three series pairs on F5, both in units, measured from the extracted devices at every temperature and mode and fitted as cubics. The departure is a cubic in temperature, a term in UT ln(I_unit) for the inversion level, and for stages 3 to 5 the terms that the level moves.
 - V_OS is the buffer's offset against temperature and supply.
 
 EN low gives 0 V. After EN rises, VREF stays at 0 for the fitted start-up delay and then settles with the start-up time constant, and after a MODE change it settles with the time constant of the new mode. Below 2.0 V of supply the model is off.
@@ -179,27 +183,27 @@ The model bench in `signoff/blora.toml` fits every parameter at the corner it ru
 
 | corner | chosen level | model TC, full rate (ppm/C) | transistors TC, full rate (ppm/C) | largest error, full rate (mV) | largest error, low power (mV) | start-up delay / time constant (us) | mode time constant, to low / to full (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 2 | 26.2 | 26.1 | 0.15 | 0.29 | 133.2 / 2.6 | 3.0 / 9.7 |
-| ss_cold | 1 | 18.7 | 17.9 | 0.14 | 0.74 | 226.3 / 3.4 | 3.0 / 9.2 |
-| ff_hot | 2 | 25.1 | 24.7 | 0.27 | 0.30 | 47.3 / 2.0 | 3.3 / 10.9 |
+| tt | 4 | 7.4 | 6.8 | 0.32 | 0.22 | 134.0 / 2.6 | 3.0 / 9.7 |
+| ss_cold | 2 | 9.1 | 9.0 | 0.21 | 0.28 | 227.6 / 3.5 | 3.0 / 9.2 |
+| ff_hot | 4 | 5.8 | 5.4 | 0.46 | 0.19 | 47.3 / 1.9 | 3.1 / 10.3 |
 
-These figures are from run A. The limit is 1.5 mV in each mode at every corner. The largest error is in low power at ss_cold and 125 C, on the upturn of VREF above 110 C. The planted fault of the model bench returns the off trim units into S3 instead of S2, in both the schematic and the layout of the core, so that LVS still matches. Run A caught it through the full-rate row, since stage 3 then carries 31 units at every level where the model's architecture has 24 + N.
+Run M is `signoff sim signoff/blora.toml model --corner CORNER --samples 0 -j 1` at tt, ss_cold and ff_hot on the design of commit MODELCOMMIT, and these figures are from it. The limit is 1.5 mV in each mode at every corner. The shares at 27 C are h = 1.011, 1.013 and 1.013 and s = 1.42, 1.44 and 1.39 at full rate (tt, ss_cold, ff_hot), and s = 1.53, 1.54 and 1.49 in low power. The planted fault of the model bench returns the off trim units into S3 instead of S2, in both the schematic and the layout of the core, so that LVS still matches. At tt it missed model_full by 1.23 mV over the limit (2.73 mV) in a run of the bench with the patch applied, since stage 3's down device then carries every trim unit at every level. At level 6 no unit is off, so the fault does nothing there.
 
 `make model CORNER=tt` runs the same bench at one corner, prints the model and the transistors at -40, 27 and 125 C in each mode, and writes the model's VREF over the whole grid of temperature (5 C steps and 27 C), supply (2.7, 3.3, 4.4 and 5.5 V), level and mode to `build/model/grid_tt.txt`, with the box TC of every curve.
 
-The grids of run C (`signoff sim signoff/blora.toml model --corner CORNER -j 1` at tt, ss_cold and ff_hot on commit 9bddd61, whose model figures equal run A's; the grid files are written by `scripts/model_table.tcl`, the script that `make model` calls) give these box TCs at 3.3 V, each against VREF at 27 C. From 2.7 to 5.5 V the supply moves a TC by at most 3.1, 5.5 and 3.9 ppm/C at tt, ss_cold and ff_hot. Each grid is fitted at its corner's own supply (3.3, 2.7 and 5.5 V), and the other supplies rest on the model's supply coefficients of the generator's current and the buffer's offset.
+The grids of run M, written by `scripts/model_table.tcl`, give these box TCs at 3.3 V, each against VREF at 27 C. From 2.7 to 5.5 V the supply moves a TC by at most 2.3, 3.8 and 2.5 ppm/C at tt, ss_cold and ff_hot. Each grid is fitted at its corner's own supply (3.3, 2.7 and 5.5 V), and the other supplies rest on the model's supply coefficients of the generator's current and the buffer's offset. None of the 168 curves is over its limit.
 
 | level | tt, full | tt, low | ss_cold, full | ss_cold, low | ff_hot, full | ff_hot, low |
 |---|---|---|---|---|---|---|
-| 0 | 64.1 | 88.8 | 54.6 | 78.0 | 68.3 | 93.2 |
-| 1 | 26.7 | 39.5 | 19.2 | 28.2 | 31.3 | 44.6 |
-| 2 | 26.3 | 20.4 | 32.6 | 21.2 | 25.6 | 25.6 |
-| 3 | 37.8 | 24.9 | 47.6 | 32.0 | 35.8 | 23.1 |
-| 4 | 50.2 | 33.3 | 62.4 | 42.5 | 45.8 | 30.8 |
-| 5 | 61.9 | 41.5 | 74.2 | 51.8 | 56.6 | 37.8 |
-| 6 | 71.5 | 48.8 | 83.9 | 59.7 | 66.1 | 44.2 |
+| 0 | 47.9 | 77.4 | 38.3 | 68.9 | 50.1 | 78.5 |
+| 1 | 29.2 | 58.9 | 19.8 | 50.2 | 31.5 | 60.3 |
+| 2 | 15.7 | 45.0 | 9.5 | 36.2 | 18.0 | 46.6 |
+| 3 | 7.7 | 34.1 | 9.1 | 25.2 | 9.7 | 35.7 |
+| 4 | 7.4 | 25.1 | 15.2 | 16.1 | 6.4 | 26.8 |
+| 5 | 12.7 | 17.6 | 23.0 | 11.9 | 10.1 | 19.4 |
+| 6 | 19.3 | 11.8 | 29.6 | 14.3 | 16.6 | 13.0 |
 
-Four curves of the grid are over their limit: level 6 at full rate at ss_cold, from 81.9 ppm/C at 5.5 V to 84.5 ppm/C at 2.7 V. Level 6 is never the best level there, so no row of the specification is missed, but a part trimmed to level 6 at ss_cold would be.
+In low power the best level is two or three above the full-rate one, because low power carries about 5 to 6 mV more PTAT over the range. One code serves both modes, so low power at the full-rate code sits near 25 ppm/C.
 
 ## Area
 
@@ -244,16 +248,17 @@ Positions are pin centres from the macro's lower left corner, as in its LEF.
 
 ## Not met, not drawn or not verified
 
-Every row of the specification is met in run A, and `signoff/pending` holds no row. These limits of the release are known:
+Every row of the specification is met in run A. `signoff/pending` holds one project row, and these limits of the release are known:
 
-- The project's stretch row noise_low is missed. Output noise in low power is 90.3 uVrms at tt from 10 Hz to 100 kHz, against the 60 uVrms goal that the full-rate row meets, because of a hump near 50 kHz at the buffer's low-power crossover (design note on low-power noise). The row gates nothing.
-- Three rows keep small margins: en_recovery at ss_cold (295.5 us against 300, set by the EN event in low power), mode_level_step at ff_hot (4.27 mV against 5) and iq_low at tt (7.18 uA against 8). The mode step is about 3.5 mV larger than before the generator's mode ratio was restored to 4, because the core was centred on the old ratio of 3.74.
+- The project's row of 25 ppm/C for the low-power TC at the best full-rate code is missed at tt (25.26 ppm/C) and ff_hot (25.34 ppm/C). Three attempts are recorded in the design note on curvature correction. The specification's 120 ppm/C is met with a wide margin.
+- The plan's budgets for the curvature work are missed: the bow at the best slope is 1.04 to 1.26 mV against 1 mV, and VREF in low power less VREF at full rate spans 5.2 to 6.2 mV over temperature against 3 mV.
+- The project's stretch row noise_low is missed. Output noise in low power is 87.2 uVrms at tt from 10 Hz to 100 kHz, against the 60 uVrms goal that the full-rate row meets (design note on low-power noise). The row gates nothing.
+- en_recovery keeps a small margin at ss_cold (296.2 us against 300, set by the EN event in low power).
 - The macro's area of 0.0441 mm2 meets the 0.045 mm2 budget but not the 0.040 mm2 aim.
-- The p-well to deep n-well junction of the core is extracted as capacitance only, so its leakage into S0 at 125 C (a few nA against Q1's 3.9 uA) is not simulated.
-- The schematic of blora_core writes each stack device as one instance with nf, and ngspice bins it by its total width. A run on the core's schematic differs from its extraction by about 8 mV of VCORE at ss_cold and ff_hot. No row runs it.
-- The generator's loop bench reads only the first 0 dB crossing and prints no gain margin. A separate read of the crossing runs found one crossing and 10.3 to 15.9 dB of gain margin in every case.
-- Low-power PSRR at 1 kHz is 35.7 dB at tt (run B). The specification sets 40 dB at full rate only.
-- In low power VREF bends upward by about 2 mV above 110 C at every level, not yet traced in full.
-- The whole reference's trim bench at the crossing corners (doc/crossings.md) was last run on the first cut.
+- The p-well to deep n-well junction of the core is extracted as capacitance only, so its leakage into S0 at 125 C (a few nA against Q1's 3.9 uA) is not simulated. In low power, leakage of the stack's up-device drains and of the generator's branch B lifts VREF above 110 C (design note on where the curvature comes from).
+- The schematic of blora_core writes each stack device as one instance with nf, and ngspice bins it by its total width. A run on the core's schematic differs from its extraction by several millivolts of VCORE at ss_cold and ff_hot. No row runs it.
+- The generator's loop bench reads only the first 0 dB crossing and prints no gain margin. A separate read of the crossing runs found one crossing and 10.3 to 15.9 dB of gain margin in every case, before the curvature correction.
+- Low-power PSRR at 1 kHz is about 36 dB at tt (run B). The specification sets 40 dB at full rate only.
+- The crossings of the specification's ranges (`doc/crossings.md`) were run before the curvature correction and not again.
+- The trim bench runs low power only at the best full-rate level and at level 0. At ss_cold the production trim picks level 2, one below the best, where the low-power TC is not simulated, and mismatch samples skip low power.
 - The model is off below 2.0 V of supply and takes its supply dependence from the generator's current and the buffer's offset alone. Its grid at other supplies than the fitted one is not compared with transistors.
-- A production trim procedure and second-order curvature correction are later work.

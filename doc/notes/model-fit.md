@@ -55,3 +55,27 @@ We ran the bench twice at each corner, first with the generator as it was and th
 These figures are from `signoff sim signoff/blora.toml model --corner CORNER --samples 0 -j 1` at tt, ss_cold and ff_hot on commit d3d13ae plus the working tree, the first three before the generator's clamp change and the last three with it. The shares in the table above are from the second set. The comparison with the drawn shares was a scratch copy with h and s fixed at 0.5 and 0.6, run at tt with the earlier generator only.
 
 The planted fault of the model bench was redrawn for the new core. With it applied and the core rebuilt, LVS still matched. Stage 3's down device then carries 27 + 6 h + s units at every level, and the bench at tt missed by 5.98 mV at full rate and 6.87 mV in low power at level 1 with the earlier generator, and by 2.27 and 2.55 mV at level 4 with the new clamp. The margin is smaller at the higher level, where fewer trim units are off.
+
+## The frozen core
+
+The frozen core feeds stage 3 from three fixed units and six full trim units (W = 2, L = 4), with a size ratio of 292/24. Its steered F5 group holds six units and three series pairs, each pair two W = 2, L = 4 devices in series from VDD to F5 with their gates on PB. The model keeps the unit counts of the core with half trim units, with h now the share of one full trim unit and s that of the three pairs together.
+
+Magic leaves a pair's inner node unnamed and may swap drain and source, so the stack block finds each pair by its connections. An outer device joins F5 to a node that exactly one other PB device joins to VDD. The outer devices reach F5 through one 0 V source, and the pairs are measured against the mean F5 unit as the trim units are. Every device in the three groups must be a W = 2, L = 4 unit, or the bench stops. The shares at 27 C are:
+
+| corner | h, full rate | h, low power | s, full rate | s, low power |
+|---|---|---|---|---|
+| tt | 1.011 | 1.001 | 1.424 | 1.531 |
+| ss_cold | 1.013 | 1.000 | 1.438 | 1.542 |
+| ff_hot | 1.013 | 1.005 | 1.394 | 1.493 |
+
+A trim unit carries within 2% of a feed unit at every point. Its share falls by up to 1.1% from level 0 to level 6, as more units move their drains from S2 to G3, and the cubic misses single points by up to 0.55%. A pair carries just under half a unit at full rate and about 0.51 in low power, where its share also rises with temperature (1.51 at -40 C to 1.56 at 125 C at tt).
+
+| corner | chosen level | model TC, full rate (ppm/C) | transistors TC, full rate (ppm/C) | largest error, full rate (mV) | largest error, low power (mV) |
+|---|---|---|---|---|---|
+| tt | 4 | 7.4 | 6.8 | 0.32 | 0.22 |
+| ss_cold | 2 | 9.1 | 9.0 | 0.21 | 0.28 |
+| ff_hot | 4 | 5.8 | 5.4 | 0.46 | 0.19 |
+
+The worst stage residual is 0.29 to 0.31 mV over the corners. These figures are from `signoff sim signoff/blora.toml model --corner CORNER --samples 0 -j 1 --out build/model_CORNER` at tt, ss_cold and ff_hot on commit 9f9af2a plus the working tree. `make model CORNER=tt` on the same tree, with every block rebuilt, gave the same figures at tt and a grid of 56 curves, none over its TC limit.
+
+The planted fault was redrawn for this core. The six off trim units return into S3 in both the schematic and the layout script. With it applied to commit 9f9af2a and the core rebuilt alone (`make layout-blora_core`), `signoff run signoff/blora_core.toml --only drc,lvs` passed DRC and LVS. The bench at tt, with the model changes above, again chose level 4 and missed by 2.73 mV at full rate and 2.78 mV in low power, 1.23 mV over the 1.5 mV limit. The reference lies above the model at every temperature, by 1.5 to 2.7 mV at full rate, and most at 125 C. At level 6 no trim unit is off and the fault has no effect.
