@@ -29,9 +29,11 @@ trimscan: built
 
 # best code of each mismatch sample at typical, then the level that the production trim picks
 # and the TC there, with the yield of both
+# signoff sim exits non-zero when a row of the nominal run is missed, which says nothing about the
+# samples, so the recipe goes on and checks that every sample was read
 mc: built
 	rm -rf build/mc
-	signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) --seed $(SEED) --out build/mc
+	-signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) --seed $(SEED) --out build/mc
 	@grep -H "^best_level\|^tc_full_ppm\|^trim:" build/mc/spec/trim/tt_sample_*/run.log | sed 's|build/mc/spec/trim/||; s|/run.log:| |'
 	@for run in build/mc/spec/trim/tt_sample_*; do \
 	    figures=`tclsh scripts/production_trim.tcl --bench $$run` || exit 1; \

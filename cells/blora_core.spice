@@ -2,7 +2,7 @@
 + TBB0 TBB1 TBB2 TBB3 TBB4 TBB5 VCORE
 
 * PNP
-* carries every stack current, about 10.1 I_U at full rate
+* carries every stack current, about 10.6 I_U at full rate
 XQ1 VSS VSS S0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * SCCT STACK
@@ -15,20 +15,20 @@ XQ1 VSS VSS S0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Down devices are twice the first cut's width. At IC near 0.2 they lose less of their
 * moderate-inversion excess when low power quarters the current, so the mode step shrinks.
 * Up sizes set ln(1 + r) near 4.3 a stage.
-* stage 1, 10.1 I_U down, r = 130
+* stage 1, 10.6 I_U down, r = 136
 XMD1 S1 G1 S0 S0 sky130_fd_pr__nfet_01v8 w=160 l=4 nf=10 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XMU1 G1 G1 S1 S0 sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=128 ad=74.24 as=74.24 pd=512.58 ps=512.58
-* stage 2, 9.1 I_U down, r = 117
+* stage 2, 9.6 I_U down, r = 123
 XMD2 S2 G2 S1 S0 sky130_fd_pr__nfet_01v8 w=160 l=4 nf=10 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XMU2 G2 G2 S2 S0 sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=128 ad=74.24 as=74.24 pd=512.58 ps=512.58
-* Stage 3, the trimmed stage, 28.5 + n I_B down for n trim lines high. Its size ratio of 12.2
+* Stage 3, the trimmed stage, 28.4 + n I_B down for n trim lines high. Its size ratio of 12.2
 * puts the corners near levels 3 to 5, where a step is 6 to 9 ppm/C.
 XMD3 S3 G3 S2 S0 sky130_fd_pr__nfet_01v8 w=96 l=4 nf=6 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XMU3 G3 G3 S3 S0 sky130_fd_pr__nfet_01v8 w=292 l=1 nf=73 ad=84.68 as=84.68 pd=584.58 ps=584.58
-* stage 4, 6.2 I_U down, r = 85
+* stage 4, 6.35 I_U down, r = 87
 XMD4 S4 G4 S3 S0 sky130_fd_pr__nfet_01v8 w=96 l=4 nf=6 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XMU4 G4 G4 S4 S0 sky130_fd_pr__nfet_01v8 w=328 l=1 nf=82 ad=95.12 as=95.12 pd=656.58 ps=656.58
-* Stage 5, 5.2 I_U down, r = 63. The up device is W=4 L=1 rather than W=2 L=0.5: the L=0.5
+* Stage 5, 5.35 I_U down, r = 62. The up device is W=4 L=1 rather than W=2 L=0.5: the L=0.5
 * stages bend the stack voltage concave, and this one at L=1 takes about 0.4 mV out of the bow
 * of VREF(T). Half the down width keeps the size ratio. Low power then loses about 3 mV more
 * of its level here, which the series pairs on F5 give back.

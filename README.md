@@ -109,7 +109,7 @@ The generator sets I_B with a degeneration voltage of about 133 mV across its tr
 
 The SCCT stack sits in an isolated p-well whose body is the emitter of Q1, which keeps every nfet_01v8 terminal pair near 1.3 V at most in operation. A 10 pF MIM capacitor on VCORE makes VCORE rise no faster than the stage gates on a fast supply ramp, and a clamp from each middle node onto its stage's gate passes excess current down the stack. The buffer is enabled only once the start-up timer reports current (RUN), because an enabled buffer on a floating bias dragged VREF up with the supply.
 
-Every row simulates the six blocks from their extraction (Magic, capacitance only). The benches include `benches/include/blora_wired.inc`, the top level with the capacitance of the routes between blocks, which `scripts/route_loads.tcl` writes from the extraction of the macro's straps, tracks and ring alone. Every MOS device of a schematic carries the drain and source areas and perimeters of its drawn diffusion. The p-well to deep n-well junction is in neither netlist as a diode: Magic extracts it as 0.94 pF from S0 to VDD, and the kit's diode model breaks the operating point in ngspice (see the design notes). Its leakage into S0 at 125 C, a few nA against Q1's 3.9 uA, is therefore not simulated.
+Every row simulates the six blocks from their extraction (Magic, capacitance only). The benches include `benches/include/blora_wired.inc`, the top level with the capacitance of the routes between blocks, which `scripts/route_loads.tcl` writes from the extraction of the macro's straps, tracks and ring alone. Every MOS device of a schematic carries the drain and source areas and perimeters of its drawn diffusion. The p-well to deep n-well junction is in neither netlist as a diode: Magic extracts it as 0.94 pF from S0 to VDD, and the kit's diode model breaks the operating point in ngspice (see the design notes). Its leakage into S0 at 125 C, a few nA against Q1's 4.3 uA, is therefore not simulated.
 
 The schematics of the generator, the OTA, the start-up, the buffer and the control block write their devices as they are drawn. The schematic of blora_core writes each stack device as one instance with nf, while the layout has one device a finger. ngspice picks the model bin from an instance's total width, so a run on the core's schematic differs from its extraction by about 8 mV of VCORE at ss_cold and ff_hot (the same at tt). No row runs the core's schematic.
 

@@ -23,7 +23,7 @@ BLORA is a resistorless, buffered 1.26 V reference for the sensor-interface ADC 
                                   p-well, Q1 ──► VCORE ──► blora_buffer ──► VREF (100 pF)
 ```
 
-The generator's current I_B (100 nA at tt and 27 C) is mirrored by W = 2 um, L = 4 um PMOS units on PB. Q1 carries 39 units. Each SCCT stage adds UT ln(1 + r), where r is its size ratio times its current ratio, and five stages with ln(1 + r) near 4.3 cancel the PNP's drift. The trim units feed stage 3, and low power steers two units of stage 4 and six of stage 5 into their middle nodes.
+The generator's current I_B (100 nA at tt and 27 C) is mirrored by W = 2 um, L = 4 um PMOS units on PB. Q1 carries about 42.5 units. Each SCCT stage adds UT ln(1 + r), where r is its size ratio times its current ratio, and five stages with ln(1 + r) near 4.3 cancel the PNP's drift. The trim units feed stage 3 on top of three fixed units, and low power steers two units of stage 4 into S4 and six units and three series pairs of stage 5 into VCORE.
 
 ## Pins
 
@@ -33,7 +33,7 @@ The generator's current I_B (100 nA at tt and 27 C) is mirrored by W = 2 um, L =
 | VSS | supply | ground, also Q1's collector |
 | EN | in | high runs the reference, low turns every current off and pulls VREF to VSS |
 | MODE | in | low for full rate, high for low power |
-| TRIM0 to TRIM5 | in | thermometer code, the number of high lines (0 to 6) is the level, default 000011 (level 2) |
+| TRIM0 to TRIM5 | in | thermometer code, the number of high lines (0 to 6) is the level, default 000111 (level 3) |
 | VREF | out | buffered reference |
 
 EN, MODE and TRIM are static CMOS levels of VDD. Any TRIM pattern is legal, because the six trim units are equal and only their number counts.
@@ -187,7 +187,7 @@ The model bench in `signoff/blora.toml` fits every parameter at the corner it ru
 | ss_cold | 2 | 9.1 | 9.0 | 0.21 | 0.28 | 227.6 / 3.5 | 3.0 / 9.2 |
 | ff_hot | 4 | 5.8 | 5.4 | 0.46 | 0.19 | 47.3 / 1.9 | 3.1 / 10.3 |
 
-Run M is `signoff sim signoff/blora.toml model --corner CORNER --samples 0 -j 1` at tt, ss_cold and ff_hot on the design of commit MODELCOMMIT, and these figures are from it. The limit is 1.5 mV in each mode at every corner. The shares at 27 C are h = 1.011, 1.013 and 1.013 and s = 1.42, 1.44 and 1.39 at full rate (tt, ss_cold, ff_hot), and s = 1.53, 1.54 and 1.49 in low power. The planted fault of the model bench returns the off trim units into S3 instead of S2, in both the schematic and the layout of the core, so that LVS still matches. At tt it missed model_full by 1.23 mV over the limit (2.73 mV) in a run of the bench with the patch applied, since stage 3's down device then carries every trim unit at every level. At level 6 no unit is off, so the fault does nothing there.
+Run M is `signoff sim signoff/blora.toml model --corner CORNER --samples 0 -j 1` at tt, ss_cold and ff_hot on commit abfc18b, and the figures of this section are from it. Run A gives the same model figures. The limit is 1.5 mV in each mode at every corner. The shares at 27 C are h = 1.011, 1.013 and 1.013 and s = 1.42, 1.44 and 1.39 at full rate (tt, ss_cold, ff_hot), and s = 1.53, 1.54 and 1.49 in low power. The planted fault of the model bench returns the off trim units into S3 instead of S2, in both the schematic and the layout of the core, so that LVS still matches. At tt it missed model_full by 1.23 mV over the limit (2.73 mV) in a run of the bench with the patch applied, since stage 3's down device then carries every trim unit at every level. At level 6 no unit is off, so the fault does nothing there.
 
 `make model CORNER=tt` runs the same bench at one corner, prints the model and the transistors at -40, 27 and 125 C in each mode, and writes the model's VREF over the whole grid of temperature (5 C steps and 27 C), supply (2.7, 3.3, 4.4 and 5.5 V), level and mode to `build/model/grid_tt.txt`, with the box TC of every curve.
 
@@ -255,10 +255,10 @@ Every row of the specification is met in run A. `signoff/pending` holds one proj
 - The project's stretch row noise_low is missed. Output noise in low power is 87.2 uVrms at tt from 10 Hz to 100 kHz, against the 60 uVrms goal that the full-rate row meets (design note on low-power noise). The row gates nothing.
 - en_recovery keeps a small margin at ss_cold (296.2 us against 300, set by the EN event in low power).
 - The macro's area of 0.0441 mm2 meets the 0.045 mm2 budget but not the 0.040 mm2 aim.
-- The p-well to deep n-well junction of the core is extracted as capacitance only, so its leakage into S0 at 125 C (a few nA against Q1's 3.9 uA) is not simulated. In low power, leakage of the stack's up-device drains and of the generator's branch B lifts VREF above 110 C (design note on where the curvature comes from).
+- The p-well to deep n-well junction of the core is extracted as capacitance only, so its leakage into S0 at 125 C (a few nA against Q1's 4.3 uA) is not simulated. In low power, leakage of the stack's up-device drains and of the generator's branch B lifts VREF above 110 C (design note on where the curvature comes from).
 - The schematic of blora_core writes each stack device as one instance with nf, and ngspice bins it by its total width. A run on the core's schematic differs from its extraction by several millivolts of VCORE at ss_cold and ff_hot. No row runs it.
 - The generator's loop bench reads only the first 0 dB crossing and prints no gain margin. A separate read of the crossing runs found one crossing and 10.3 to 15.9 dB of gain margin in every case, before the curvature correction.
 - Low-power PSRR at 1 kHz is about 36 dB at tt (run B). The specification sets 40 dB at full rate only.
 - The crossings of the specification's ranges (`doc/crossings.md`) were run before the curvature correction and not again.
-- The trim bench runs low power only at the best full-rate level and at level 0. At ss_cold the production trim picks level 2, one below the best, where the low-power TC is not simulated, and mismatch samples skip low power.
+- The trim bench runs low power only at the best full-rate level and at level 0. At ss_cold the production trim picks level 2, one below the best. The model bench's comparison in transistors gives 35.7 ppm/C in low power there (run M), inside the specification's 120 ppm/C. Mismatch samples skip low power.
 - The model is off below 2.0 V of supply and takes its supply dependence from the generator's current and the buffer's offset alone. Its grid at other supplies than the fitted one is not compared with transistors.

@@ -15,7 +15,7 @@ At the first release of the drawn macro the best-code TC was 25.7, 18.0 and 24.7
 | three series pairs of units on F5 | blora_core | low power steers about 1.5 units more into VCORE, which holds the mode step |
 | default code level 3 (TRIM 000111) | benches, datasheet | the level nearest the typical corner's best |
 
-The correction stays resistorless and inside the SCCT idea. No current was added that does not follow MODE. The supply current at tt is 26.86 uA at full rate and 7.31 uA in low power, against 26.4 and 7.18 uA before.
+The correction stays resistorless and inside the SCCT idea. No current was added that does not follow MODE. The supply current at tt is 26.86 uA at full rate and 7.31 uA in low power, against 26.4 and 7.18 uA before, inside the budget of 0.7 and 0.3 uA that the plan gives the correction.
 
 ## Figures
 
