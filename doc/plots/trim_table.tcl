@@ -37,7 +37,7 @@ puts "<!-- $commit, $run, made by tclsh doc/plots/trim_table.tcl $base -->"
 foreach text [lrange $record 2 end] { puts "<!-- $text -->" }
 puts "# Trim levels"
 puts ""
-puts "VREF at -40, 27 and 125 C and the box TC from -40 to 125 C at each of the seven trim levels, for both modes at each corner of the specification. Every block is simulated from its extraction. Level 2 is the default code. Full-rate figures and the low-power VREF at 27 C and TC come from the trim bench, which solves an operating point every 15 C. The low-power VREF at -40 and 125 C comes from the vref_temp plot bench, which solves an operating point every 5 C."
+puts "VREF at -40, 27 and 125 C and the box TC from -40 to 125 C at each of the seven trim levels, for both modes at each corner of the specification. Every block is simulated from its extraction. Level 3 is the default code. Full-rate figures and the low-power VREF at 27 C and TC come from the trim bench, which solves an operating point every 15 C. The low-power VREF at -40 and 125 C comes from the vref_temp plot bench, which solves an operating point every 5 C."
 
 # TABLES
 foreach corner $corners {

@@ -29,5 +29,5 @@ do for [mode in "full low"] {
     set output sprintf("%s/plot_vref_trim_%s.png", doc, mode)
     set title sprintf("VREF over temperature at each trim level, %s, tt", mode eq "full" ? "full rate" : "low power")
     plot for [level = 0:6] sprintf("%s/vref_%s_level%d.txt", run, mode, level) using 1:2 \
-        with lines linewidth 2 title (level == 2 ? "2 (default)" : sprintf("%d", level))
+        with lines linewidth 2 title (level == 3 ? "3 (default)" : sprintf("%d", level))
 }

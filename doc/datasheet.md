@@ -57,7 +57,7 @@ The source column says what was simulated:
 - schematic: every block from its schematic;
 - model: the real-number model in Icarus, fitted at that corner.
 
-Run A is CIRUN (`signoff run signoff/blora.toml`, SIGNOFF OPEN with the one row of `signoff/pending`). Run B is `make plots` of commit PLOTCOMMIT, whose runs are listed in `doc/plots/RUN.md`. Run P is `make mc SAMPLES=200 SEED=7` of the same design.
+Run A is CIRUN (`signoff run signoff/blora.toml`, SIGNOFF OPEN with the one row of `signoff/pending`). Run B is `make plots` of commit 9f9af2a (the design of run A), whose runs are listed in `doc/plots/RUN.md`. Run P is `make mc SAMPLES=200 SEED=7` of the same design.
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
@@ -68,12 +68,14 @@ Run A is CIRUN (`signoff run signoff/blora.toml`, SIGNOFF OPEN with the one row 
 | TC under mismatch | 30 fixed-seed samples at tt, best level each | 4.92 | | 7.52 | ppm/C | extracted, A |
 | the same at the picked level | same 30 samples | 4.92 | | 8.65 | ppm/C | extracted, A |
 | samples within 15 ppm/C at the best level, within 20 at the picked level | same 30 samples | | 30 and 30 of 30 | | | extracted, A |
+| the same over 200 other samples | seed 7, best level / picked level TC 4.26 to 8.76 / 4.26 to 9.39 ppm/C | | 200 and 200 of 200 | | | extracted, P |
 | bow of VREF(T) after the best straight line | full rate / low power, best level | 1.04 / 2.07 | 1.04 / 2.20 | 1.26 / 2.42 | mV | extracted, A |
 | VREF in low power less full rate over temperature | range from -40 to 125 C, best level | 5.21 | 6.05 | 6.23 | mV | extracted, A |
 | trim step next to the best level | larger of the two neighbours | 8.58 | 8.77 | 10.89 | ppm/C | extracted, A |
 | VREF step between modes | default level, the corner's temperature | 1.11 | 2.44 | 3.73 | mV | extracted, A |
 | line regulation | 2.7 to 5.5 V at 27 C, full rate | 0.32 | 0.34 | 0.38 | mV/V | extracted, A |
 | PSRR at 1 kHz | full rate | 47.2 | 47.9 | 47.9 | dB | extracted, A |
+| PSRR at 1 kHz | low power, tt only | | 35.8 | | dB | extracted, B |
 | supply current, full rate | 3.3 V, tt only | | 26.86 | | uA | extracted, A |
 | supply current, low power | 3.3 V, tt only | | 7.31 | | uA | extracted, A |
 | supply current, full rate, at the corner's supply | tb bench after start-up | 23.1 | 26.9 | 30.1 | uA | extracted, A |
@@ -110,7 +112,7 @@ In low power VREF bends upward above 110 C at every level. The design note on wh
 
 ![PSRR against frequency](plot_psrr.png)
 
-PSRR at 1 kHz is 47.9 dB at full rate and 35.7 dB in low power. The specification's 40 dB applies at full rate only. The rejection falls to its minimum of about -1 dB near 80 kHz in low power and 320 kHz at full rate, where supply ripple reaches VREF unattenuated, and rises again above as the 100 pF load takes over.
+PSRR at 1 kHz is 47.9 dB at full rate and 35.8 dB in low power. The specification's 40 dB applies at full rate only. The rejection falls to its minimum of about -1 dB near 80 kHz in low power and 320 kHz at full rate, where supply ripple reaches VREF unattenuated, and rises again above as the 100 pF load takes over.
 
 ![Start-up after a 10 us supply ramp](plot_startup.png)
 
@@ -128,43 +130,43 @@ The tables below are `doc/trim_table.md`, which `make plots` writes with `doc/pl
 
 | level | full rate, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) | low power, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1.2513 | 1.2594 | 1.2642 | 62.0 | 1.2455 | 1.2554 | 1.2666 | 101.4 |
-| 1 | 1.2365 | 1.2407 | 1.2389 | 25.7 | 1.2309 | 1.2369 | 1.2393 | 41.1 |
-| 2 | 1.2281 | 1.2301 | 1.2249 | 26.0 | 1.2227 | 1.2266 | 1.2248 | 20.0 |
-| 3 | 1.2224 | 1.2229 | 1.2154 | 37.3 | 1.2172 | 1.2195 | 1.2152 | 26.1 |
-| 4 | 1.2182 | 1.2176 | 1.2084 | 48.8 | 1.2130 | 1.2143 | 1.2081 | 34.0 |
-| 5 | 1.2149 | 1.2134 | 1.2029 | 60.0 | 1.2098 | 1.2101 | 1.2026 | 41.2 |
-| 6 | 1.2122 | 1.2100 | 1.1984 | 69.1 | 1.2072 | 1.2068 | 1.1981 | 47.8 |
+| 0 | 1.2753 | 1.2801 | 1.2853 | 47.2 | 1.2702 | 1.2774 | 1.2868 | 78.8 |
+| 1 | 1.2696 | 1.2728 | 1.2757 | 29.1 | 1.2646 | 1.2702 | 1.2771 | 59.5 |
+| 2 | 1.2653 | 1.2674 | 1.2686 | 15.9 | 1.2604 | 1.2649 | 1.2699 | 45.3 |
+| 3 | 1.2619 | 1.2632 | 1.2630 | 8.0 | 1.2571 | 1.2607 | 1.2642 | 34.2 |
+| 4 | 1.2592 | 1.2597 | 1.2584 | 6.8 | 1.2544 | 1.2573 | 1.2597 | 25.3 |
+| 5 | 1.2569 | 1.2568 | 1.2546 | 11.2 | 1.2522 | 1.2545 | 1.2559 | 17.8 |
+| 6 | 1.2549 | 1.2543 | 1.2513 | 17.5 | 1.2503 | 1.2520 | 1.2527 | 11.5 |
 
-The best full-rate level at tt is level 1.
+The best full-rate level at tt is level 4.
 
 ### ss_cold
 
 | level | full rate, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) | low power, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1.2381 | 1.2452 | 1.2486 | 51.4 | 1.2357 | 1.2444 | 1.2543 | 90.4 |
-| 1 | 1.2233 | 1.2265 | 1.2234 | 18.0 | 1.2211 | 1.2259 | 1.2270 | 28.8 |
-| 2 | 1.2150 | 1.2160 | 1.2094 | 32.7 | 1.2129 | 1.2156 | 1.2125 | 23.1 |
-| 3 | 1.2093 | 1.2088 | 1.1999 | 47.2 | 1.2074 | 1.2085 | 1.2028 | 33.8 |
-| 4 | 1.2051 | 1.2034 | 1.1929 | 61.7 | 1.2033 | 1.2033 | 1.1957 | 43.1 |
-| 5 | 1.2018 | 1.1992 | 1.1873 | 73.0 | 1.2000 | 1.1992 | 1.1902 | 51.4 |
-| 6 | 1.1991 | 1.1958 | 1.1829 | 82.3 | 1.1974 | 1.1958 | 1.1857 | 59.6 |
+| 0 | 1.2634 | 1.2675 | 1.2712 | 37.2 | 1.2621 | 1.2685 | 1.2767 | 69.5 |
+| 1 | 1.2577 | 1.2603 | 1.2616 | 18.9 | 1.2565 | 1.2614 | 1.2669 | 49.9 |
+| 2 | 1.2534 | 1.2549 | 1.2545 | 9.1 | 1.2523 | 1.2560 | 1.2597 | 35.6 |
+| 3 | 1.2501 | 1.2507 | 1.2489 | 8.8 | 1.2490 | 1.2519 | 1.2541 | 24.4 |
+| 4 | 1.2473 | 1.2472 | 1.2443 | 14.7 | 1.2463 | 1.2484 | 1.2495 | 15.3 |
+| 5 | 1.2450 | 1.2443 | 1.2405 | 22.1 | 1.2441 | 1.2456 | 1.2457 | 11.1 |
+| 6 | 1.2431 | 1.2418 | 1.2372 | 28.5 | 1.2422 | 1.2431 | 1.2425 | 14.5 |
 
-The best full-rate level at ss_cold is level 1.
+The best full-rate level at ss_cold is level 3.
 
 ### ff_hot
 
 | level | full rate, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) | low power, -40 C (V) | 27 C (V) | 125 C (V) | TC (ppm/C) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1.2641 | 1.2730 | 1.2779 | 65.9 | 1.2546 | 1.2652 | 1.2768 | 102.8 |
-| 1 | 1.2493 | 1.2542 | 1.2529 | 30.5 | 1.2401 | 1.2469 | 1.2492 | 43.9 |
-| 2 | 1.2409 | 1.2437 | 1.2389 | 24.7 | 1.2320 | 1.2365 | 1.2352 | 23.5 |
-| 3 | 1.2353 | 1.2365 | 1.2295 | 34.5 | 1.2265 | 1.2295 | 1.2254 | 25.1 |
-| 4 | 1.2310 | 1.2312 | 1.2225 | 43.3 | 1.2223 | 1.2243 | 1.2181 | 32.6 |
-| 5 | 1.2277 | 1.2270 | 1.2170 | 52.9 | 1.2191 | 1.2202 | 1.2127 | 39.0 |
-| 6 | 1.2250 | 1.2236 | 1.2125 | 61.8 | 1.2165 | 1.2168 | 1.2082 | 45.7 |
+| 0 | 1.2867 | 1.2918 | 1.2974 | 50.3 | 1.2774 | 1.2848 | 1.2940 | 78.0 |
+| 1 | 1.2810 | 1.2846 | 1.2879 | 32.6 | 1.2719 | 1.2778 | 1.2843 | 59.1 |
+| 2 | 1.2767 | 1.2792 | 1.2808 | 19.4 | 1.2677 | 1.2725 | 1.2772 | 45.1 |
+| 3 | 1.2734 | 1.2749 | 1.2752 | 11.1 | 1.2644 | 1.2683 | 1.2716 | 34.2 |
+| 4 | 1.2706 | 1.2715 | 1.2707 | 5.4 | 1.2618 | 1.2649 | 1.2671 | 25.3 |
+| 5 | 1.2683 | 1.2686 | 1.2669 | 8.2 | 1.2595 | 1.2621 | 1.2633 | 18.0 |
+| 6 | 1.2664 | 1.2661 | 1.2637 | 12.9 | 1.2576 | 1.2597 | 1.2601 | 11.7 |
 
-The best full-rate level at ff_hot is level 2.
+The best full-rate level at ff_hot is level 4.
 
 ## Model
 
@@ -258,7 +260,7 @@ Every row of the specification is met in run A. `signoff/pending` holds one proj
 - The p-well to deep n-well junction of the core is extracted as capacitance only, so its leakage into S0 at 125 C (a few nA against Q1's 4.3 uA) is not simulated. In low power, leakage of the stack's up-device drains and of the generator's branch B lifts VREF above 110 C (design note on where the curvature comes from).
 - The schematic of blora_core writes each stack device as one instance with nf, and ngspice bins it by its total width. A run on the core's schematic differs from its extraction by several millivolts of VCORE at ss_cold and ff_hot. No row runs it.
 - The generator's loop bench reads only the first 0 dB crossing and prints no gain margin. A separate read of the crossing runs found one crossing and 10.3 to 15.9 dB of gain margin in every case, before the curvature correction.
-- Low-power PSRR at 1 kHz is about 36 dB at tt (run B). The specification sets 40 dB at full rate only.
+- Low-power PSRR at 1 kHz is 35.8 dB at tt (run B). The specification sets 40 dB at full rate only.
 - The crossings of the specification's ranges (`doc/crossings.md`) were run before the curvature correction and not again.
 - The trim bench runs low power only at the best full-rate level and at level 0. At ss_cold the production trim picks level 2, one below the best. The model bench's comparison in transistors gives 35.7 ppm/C in low power there (run M), inside the specification's 120 ppm/C. Mismatch samples skip low power.
 - The model is off below 2.0 V of supply and takes its supply dependence from the generator's current and the buffer's offset alone. Its grid at other supplies than the fitted one is not compared with transistors.

@@ -121,4 +121,4 @@ A sample that leaves the running state prints the two pass figures as 0 and no o
 
 In the 30 samples of run M the slope at the default level ranged from -8.98 to +0.82 uV/K. The trim picked level 3 in 12 samples and level 4 in 18, and the best level was 3 in 16 and 4 in 14. The picked level was the best in 24 samples and cost 0.13 ppm/C on average against it, 1.13 ppm/C at worst. The TC at the picked level ranged from 4.92 to 8.65 ppm/C, so 30 of 30 samples reach 20 ppm/C, and the best-level TC from 4.92 to 7.52 ppm/C, so 30 of 30 reach 15 ppm/C. No sample left the running state.
 
-RUN_P_YIELD
+Run P drew 200 other samples at tt. `make mc` printed its rows and then stopped with the simulator's non-zero status, because the nominal run misses the project's low-power row (datasheet, known limits). The recipe's listing and yield lines were run by hand on the same run folder, and the target now goes on past that status. Every sample stayed in the running state. The best level was 3 in 93 samples and 4 in 107, and the trim picked level 3 in 87 and 4 in 113. The picked level was the best in 180 samples and cost 0.06 ppm/C on average against it, 1.81 ppm/C at worst. The TC at the picked level ranged from 4.26 to 9.39 ppm/C and the best-level TC from 4.26 to 8.76 ppm/C, so 200 of 200 samples reach 20 ppm/C at the picked level and 15 ppm/C at the best level. The slope at the default level ranged from -10.31 to +2.55 uV/K and VREF at 27 C from 1.254 to 1.272 V.

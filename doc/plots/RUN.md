@@ -2,16 +2,15 @@
 
 The plots of the datasheet were drawn from these runs.
 
-- commit 9bddd613254c1fbb4594152a89966fef3f738374 (Fri Dec 25 13:25:31 2026 +0000)
-- run 2026-12-25 13:46 UTC
-- config benches/plots.toml, blora_ctrl from build/gds/blora_ctrl.gds (md5 8c679f5d1c572d4d49fee8f82246e1c4)
-- config benches/plots.toml, blora_startup from build/gds/blora_startup.gds (md5 cdd258786b1e9826adf6661e8c2d3b3c)
-- config benches/plots.toml, blora_bias from build/gds/blora_bias.gds (md5 9e407dc13e33273f3d257b48f6f51196)
-- config benches/plots.toml, blora_ota from build/gds/blora_ota.gds (md5 76ef22603637050757569ba60e2ec103)
-- config benches/plots.toml, blora_core from build/gds/blora_core.gds (md5 ed4d36f0390fa592409b04a4f9f90458)
-- config benches/plots.toml, blora_buffer from build/gds/blora_buffer.gds (md5 6ba0692be86ac0182ffb04aabac93614)
+- commit 9f9af2ade2d07ea7451e7fef41645822151e7064 (Fri Dec 25 18:37:02 2026 +0000)
+- run 2026-12-25 19:01 UTC
+- config benches/plots.toml, blora_ctrl from build/gds/blora_ctrl.gds (md5 ad25447ac610292b2f40830ef62b738d)
+- config benches/plots.toml, blora_startup from build/gds/blora_startup.gds (md5 10b9a995e1f8f61d0aec8d45c393f7b1)
+- config benches/plots.toml, blora_bias from build/gds/blora_bias.gds (md5 1ae62c446c2962b8ed7cfcca47bb05e2)
+- config benches/plots.toml, blora_ota from build/gds/blora_ota.gds (md5 ee93a9bbb0579afe3f14af0c64cc2070)
+- config benches/plots.toml, blora_core from build/gds/blora_core.gds (md5 19a6bab0f77471d2bf8e9c5559949add)
+- config benches/plots.toml, blora_buffer from build/gds/blora_buffer.gds (md5 02f5d5c5b01c83a8f12e2809633176da)
 - runs: signoff sim benches/plots.toml BENCH --corner CORNER SETTINGS --samples 0 -j 1, for every line of doc/plots/*.run
-- rerun: vref_temp at tt, ss_cold and ff_hot at commit 743f4e2, 2026-12-25 14:14 UTC, after the node shunts were added to benches/plots/vref_temp.sp
 - plots: `tclsh doc/plots/draw.tcl build/plots/runs doc`
 
 | plot | script | bench and corner |
