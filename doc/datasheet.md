@@ -57,7 +57,7 @@ The source column says what was simulated:
 - schematic: every block from its schematic;
 - model: the real-number model in Icarus, fitted at that corner.
 
-Run A is CIRUN (`signoff run signoff/blora.toml`, SIGNOFF OPEN with the one row of `signoff/pending`). Run B is `make plots` of commit 9f9af2a (the design of run A), whose runs are listed in `doc/plots/RUN.md`. Run P is `make mc SAMPLES=200 SEED=7` of the same design.
+Run A is the CI run of commit 3f5db1f (`.ci/run` in a clean clone with an empty HOME, 2026-12-25, 13 min 48 s on 8 cores, 102 passed and 0 failed, while `make plots` ran on two of the cores for its first minutes) (`signoff run signoff/blora.toml`, SIGNOFF OPEN with the one row of `signoff/pending`). Run B is `make plots` of commit 9f9af2a (the design of run A), whose runs are listed in `doc/plots/RUN.md`. Run P is `make mc SAMPLES=200 SEED=7` of the same design.
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Run A is CIRUN (`signoff run signoff/blora.toml`, SIGNOFF OPEN with the one row 
 | start-up, VCORE within 1% | from the end of a 10 us ramp to the corner's supply; a 1 ms ramp gives 0 to 23 | 41.2 | 130.5 | 230.3 | us | extracted, A |
 | settling, VREF within 0.5% | from the start of a 10 us ramp to 2.7 V, full rate | 189.1 | 231.1 | 260.6 | us | extracted, A |
 | recovery after EN low for 100 us | VREF within 0.5%, worse mode | 85.4 | 187.5 | 296.2 | us | extracted, A |
-| recovery after a MODE change | worst direction, within 0.5% | 16.6 | 18.2 | 20.9 | us | extracted, A |
+| recovery after a MODE change | worst direction, within 0.5% | 15.3 | 17.9 | 20.9 | us | extracted, A |
 | recovery after a dip to 1.0 V for 200 us | EN high, within 0.5%, worse mode | 61.2 | 91.8 | 93.6 | us | extracted, A |
 | buffer phase margin | into 100 pF, worse mode | 51.2 | 55.0 | 58.7 | deg | extracted, A |
 | generator loop phase margin | worse mode | 66.0 | 70.8 | 74.0 | deg | extracted, A |
