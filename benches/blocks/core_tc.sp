@@ -185,15 +185,15 @@ foreach law 0 1 2
 end
 
 * DEFAULT CODE AND HEADROOM
-if okv[2] = 1
-  let a = v27v[2]
-  let a2 = tcv[2]
+if okv[3] = 1
+  let a = v27v[3]
+  let a2 = tcv[3]
   echo "vcore_27_default_v = $&a"
   echo "tc_full_default_ppm = $&a2"
 end
-if okv[9] = 1
-  let b = v27v[9]
-  let b2 = tcv[9]
+if okv[10] = 1
+  let b = v27v[10]
+  let b2 = tcv[10]
   echo "vcore_27_default_low_v = $&b"
   echo "tc_low_default_ppm = $&b2"
 end
