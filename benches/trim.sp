@@ -245,42 +245,33 @@ while point < 14
   let vref_best[point] = vref_full_all[stored]
   let point = point + 1
 end
-let curve = vref_best
-let lower = -500e-6
-let upper = 500e-6
-let step = 0
-while step < 60
-  let third_a = lower + (upper - lower) / 3
-  let third_b = upper - (upper - lower) / 3
-  let flat_a = curve - third_a * kelvin
-  let flat_b = curve - third_b * kelvin
-  if (vecmax(flat_a) - vecmin(flat_a)) < (vecmax(flat_b) - vecmin(flat_b))
-    let upper = third_b
+let bow = vector(2)
+foreach which 0 1
+  if $which = 0
+    let curve = vref_best
   else
-    let lower = third_a
+    let curve = vref_low_best
   end
-  let step = step + 1
-end
-let flat_a = curve - lower * kelvin
-let bow_full_mv = (vecmax(flat_a) - vecmin(flat_a)) * 1e3
-let curve = vref_low_best
-let lower = -500e-6
-let upper = 500e-6
-let step = 0
-while step < 60
-  let third_a = lower + (upper - lower) / 3
-  let third_b = upper - (upper - lower) / 3
-  let flat_a = curve - third_a * kelvin
-  let flat_b = curve - third_b * kelvin
-  if (vecmax(flat_a) - vecmin(flat_a)) < (vecmax(flat_b) - vecmin(flat_b))
-    let upper = third_b
-  else
-    let lower = third_a
+  let lower = -500e-6
+  let upper = 500e-6
+  let step = 0
+  while step < 60
+    let third_a = lower + (upper - lower) / 3
+    let third_b = upper - (upper - lower) / 3
+    let flat_a = curve - third_a * kelvin
+    let flat_b = curve - third_b * kelvin
+    if (vecmax(flat_a) - vecmin(flat_a)) < (vecmax(flat_b) - vecmin(flat_b))
+      let upper = third_b
+    else
+      let lower = third_a
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let flat_a = curve - lower * kelvin
+  let bow[$which] = (vecmax(flat_a) - vecmin(flat_a)) * 1e3
 end
-let flat_a = curve - lower * kelvin
-let bow_low_mv = (vecmax(flat_a) - vecmin(flat_a)) * 1e3
+let bow_full_mv = bow[0]
+let bow_low_mv = bow[1]
 let mode_difference = vref_low_best - vref_best
 let mode_tilt_mv = (vecmax(mode_difference) - vecmin(mode_difference)) * 1e3
 let tc_pass_80 = tc_full_ppm <= 80

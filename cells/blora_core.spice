@@ -22,7 +22,7 @@ XMU1 G1 G1 S1 S0 sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=128 ad=74.24 as=74.24 pd
 XMD2 S2 G2 S1 S0 sky130_fd_pr__nfet_01v8 w=160 l=4 nf=10 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XMU2 G2 G2 S2 S0 sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=128 ad=74.24 as=74.24 pd=512.58 ps=512.58
 * Stage 3, the trimmed stage, 28.4 + n I_B down for n trim lines high. Its size ratio of 12.2
-* puts the corners near levels 3 to 5, where a step is 6 to 9 ppm/C.
+* puts the corners at levels 3 and 4, where a step is 7 to 11 ppm/C.
 XMD3 S3 G3 S2 S0 sky130_fd_pr__nfet_01v8 w=96 l=4 nf=6 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XMU3 G3 G3 S3 S0 sky130_fd_pr__nfet_01v8 w=292 l=1 nf=73 ad=84.68 as=84.68 pd=584.58 ps=584.58
 * stage 4, 6.35 I_U down, r = 87
@@ -74,7 +74,7 @@ XMP2d G2 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
 * MIRROR, STAGE 3 AND TRIM
 * Three units always on and six trim units, so stage 3's up current is (3 + n) I_B. A step
-* then changes it by a quarter to a ninth, where one unit on one fixed unit changed it by half.
+* then changes it by a third to an eighth, where one unit on one fixed unit changed it by half.
 XMP3a G3 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMP3b G3 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMP3c G3 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
@@ -101,7 +101,8 @@ XST5 G3 TBB5 T5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps
 XSD5 S2 TB5 T5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * MIRROR, STAGES 4 AND 5 WITH LP STEERING
-* Low power steers two of four units into S4 (r4 x2) and six of eight into VCORE (r5 x4).
+* Low power steers two of four units into S4 (r4 x2), and the F5 group (six units and the
+* series pairs below, about 7.4 of 9.4 units) into VCORE (r5 about x4.7).
 * The PTAT beyond the nominal ln 4 makes up for the moderate-inversion share that the stack
 * loses when every current drops by four. Stage 5 has eight units rather than four, so that
 * its feed and the VCORE injection split into even, common-centroid groups.

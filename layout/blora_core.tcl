@@ -289,12 +289,12 @@ vline metal1 $vddx [expr {$welly0 + 1.0}] 110.16
 # are contacted below each row.
 set trimx [expr {$stackx0 + 16.0}]
 set trimy 2.6
-set smallx [expr {$stackx0 + 8.0}]
-set smally 9.6
+set pairx [expr {$stackx0 + 8.0}]
+set pairy 9.6
 set trimtracks {T0 4.2 T1 4.9 T2 5.6 T3 6.3 T4 7.0 T5 7.7}
 set vddtrim 8.4
 set f5track 10.6
-set vddsmall 11.3
+set vddpair 11.3
 set pby 5.0
 set vddriser [expr {$stackx1 - 0.2}]
 
@@ -316,44 +316,43 @@ foreach net {- T0 T1 T2 T3 T4 T5 -} {
     }
     incr j
 }
-set trimright [expr {$trimx + 5.2 * 7}]
 hline metal2 [expr {$trimx - 2.145}] $vddriser $vddtrim
 rect metal1 [expr {$trimx + 5.2 - 1.98}] [expr {$trimy - 0.435}] [expr {$trimx + 5.2 * 6 + 1.98}] [expr {$trimy - 0.205}]
 
-mos pfet_g5v0d10v5 2 4 8 $smallx $smally bottom
+mos pfet_g5v0d10v5 2 4 8 $pairx $pairy bottom
 foreach {i net} {0 VDD 1 VDD 3 F5 5 VDD 7 F5 8 F5} {
-    set sx [strip $smallx 4 $i]
-    set sy [expr {$net eq "F5" ? $f5track : $vddsmall}]
-    vline metal1 $sx [expr {$smally + 0.2}] [expr {$sy + 0.16}]
+    set sx [strip $pairx 4 $i]
+    set sy [expr {$net eq "F5" ? $f5track : $vddpair}]
+    vline metal1 $sx [expr {$pairy + 0.2}] [expr {$sy + 0.16}]
     via $sx $sy
 }
-hline metal2 [strip $smallx 4 3] $busx(F5) $f5track
+hline metal2 [strip $pairx 4 3] $busx(F5) $f5track
 lappend reach(F5) $f5track
-hline metal2 $smallx $vddriser $vddsmall
-rect metal1 [expr {[gatex $smallx 4 1] - 0.23}] [expr {$smally - 0.435}] \
-    [expr {[gatex $smallx 4 6] + 0.23}] [expr {$smally - 0.205}]
+hline metal2 $pairx $vddriser $vddpair
+rect metal1 [expr {[gatex $pairx 4 1] - 0.23}] [expr {$pairy - 0.435}] \
+    [expr {[gatex $pairx 4 6] + 0.23}] [expr {$pairy - 0.205}]
 foreach {i edge} {0 0 7 8} {
-    set gx [gatex $smallx 4 $i]
-    set sx [strip $smallx 4 $edge]
-    rect metal1 [expr {min($gx, $sx) - 0.23}] [expr {$smally - 0.435}] [expr {max($gx, $sx) + 0.23}] [expr {$smally + 0.3}]
+    set gx [gatex $pairx 4 $i]
+    set sx [strip $pairx 4 $edge]
+    rect metal1 [expr {min($gx, $sx) - 0.23}] [expr {$pairy - 0.435}] [expr {max($gx, $sx) + 0.23}] [expr {$pairy + 0.3}]
 }
 
 # PB from the array's gate line on metal 3, onto each row's gate line at a gate contact;
 # VDD from the stack's n-well ring
 set pbtrim [expr {$trimx + 5.2 * 3}]
-set pbsmall [gatex $smallx 4 3]
-foreach {x y} [list $pbtrim [expr {$trimy - 0.32}] $pbsmall [expr {$smally - 0.32}]] {
+set pbpair [gatex $pairx 4 3]
+foreach {x y} [list $pbtrim [expr {$trimy - 0.32}] $pbpair [expr {$pairy - 0.32}]] {
     via $x $y
     via2 $x $y
     vline metal3 $x [expr {min($y, $pby) - 0.3}] [expr {max($y, $pby) + 0.3}]
 }
-hline metal3 [expr {min($pbtrim, $pbsmall)}] $pbx $pby
+hline metal3 [expr {min($pbtrim, $pbpair)}] $pbx $pby
 via2 $pbx $pby
 via $pbx $pby
 vline metal1 $pbx $pby $pbbottom
 vline metal1 $vddriser [expr {$vddtrim - 0.16}] [expr {$stacky0 - 2.7}]
 via $vddriser $vddtrim
-via $vddriser $vddsmall
+via $vddriser $vddpair
 rect mcon [expr {$vddriser - 0.085}] [expr {$stacky0 - 3.1}] [expr {$vddriser + 0.085}] [expr {$stacky0 - 2.8}]
 rect nwell [expr {$stackx0 + 6.5}] 1.0 [expr {$stackx1 + 3.6}] [expr {$stacky0 - 3.5}]
 
