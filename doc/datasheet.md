@@ -1,6 +1,6 @@
 # BLORA voltage reference
 
-BLORA is a resistorless, buffered 1.26 V reference for the sensor-interface ADC of an automotive SKY130 chip. It adds the emitter-base voltage of one vertical PNP (pnp_05v5) to the PTAT drops of five stacked self-cascode composite transistors (SCCTs) of nfet_01v8 in weak inversion. A self-biased current generator sets every current in the IP, a capacitor-released start-up kicks it, and a two-stage Miller buffer drives VREF into the ADC's 100 pF. Seven trim levels set the temperature coefficient, and a low-power mode divides every current by four while keeping VREF within 4 mV of its full-rate level.
+BLORA is a resistorless, buffered 1.26 V reference for the sensor-interface ADC of an automotive SKY130 chip. It adds the emitter-base voltage of one vertical PNP (pnp_05v5) to the PTAT drops of five stacked self-cascode composite transistors (SCCTs) of nfet_01v8 in weak inversion. A self-biased current generator sets every current in the IP, a capacitor-released start-up kicks it, and a two-stage Miller buffer drives VREF into the ADC's 100 pF. Seven trim levels set the temperature coefficient, and a low-power mode divides every current by four. At the same temperature and code, VREF in low power stays within 9.3 mV of its full-rate level (ff_hot, -40 C, run B).
 
 - 1.263 V at the default level, tt, 27 C
 - TC after trim 5.4 to 8.8 ppm/C at full rate over -40 to 125 C at every corner, 4.9 to 7.5 ppm/C over 30 mismatch samples
@@ -43,6 +43,7 @@ EN, MODE and TRIM are static CMOS levels of VDD. Any TRIM pattern is legal, beca
 | parameter | min | max | unit |
 |---|---|---|---|
 | supply VDD | 2.7 | 5.5 | V |
+| fall time of VDD from 5.5 V | 10 | | us |
 | junction temperature | -40 | 125 | C |
 | load on VREF | | 100 | pF |
 | DC load current on VREF | | 0 | A |
@@ -94,7 +95,7 @@ Run A is the CI run of commit 3f5db1f (`.ci/run` in a clean clone with an empty 
 | largest nfet_01v8 terminal pair, start-up at 5.5 V | full rate, 10 us and 1 ms ramps | 1.16 | 1.16 | 1.36 | V | extracted, A |
 | the same in low power | | 1.44 | 1.48 | 1.54 | V | extracted, A |
 | generator's triode gate through MODE changes | 5.5 V | 1.28 | 1.38 | 1.50 | V | extracted, A |
-| the same through EN, MODE and dip events in both modes | 5.5 V | 1.50 | 1.52 | 1.56 | V | extracted, A |
+| generator's triode gate through EN, MODE and dip events in both modes | 5.5 V | 1.50 | 1.52 | 1.56 | V | extracted, A |
 | smallest up-device VDS/UT | -40 to 125 C, both modes, every level | 5.85 | 6.35 | 6.84 | | extracted, A |
 | model against transistors, full rate | largest error over -40 to 125 C at the model's chosen level | 0.21 | 0.32 | 0.46 | mV | model and extracted, A |
 | model against transistors, low power | same | 0.19 | 0.22 | 0.28 | mV | model and extracted, A |
@@ -255,6 +256,7 @@ Every row of the specification is met in run A. `signoff/pending` holds one proj
 - The project's row of 25 ppm/C for the low-power TC at the best full-rate code is missed at tt (25.26 ppm/C) and ff_hot (25.34 ppm/C). Three attempts are recorded in the design note on curvature correction. The specification's 120 ppm/C is met with a wide margin.
 - The plan's budgets for the curvature work are missed: the bow at the best slope is 1.04 to 1.26 mV against 1 mV, and VREF in low power less VREF at full rate spans 5.2 to 6.2 mV over temperature against 3 mV.
 - The project's stretch row noise_low is missed. Output noise in low power is 87.2 uVrms at tt from 10 Hz to 100 kHz, against the 60 uVrms goal that the full-rate row meets (design note on low-power noise). The row gates nothing.
+- A fall of VDD from 5.5 V in 1 us in low power fails the 1.8 V rating of the SCCT stack, because the p-well to deep n-well capacitance drags S0 below VSS while the 10 pF on VCORE holds VCORE up.
 - en_recovery keeps a small margin at ss_cold (296.2 us against 300, set by the EN event in low power).
 - The macro's area of 0.0441 mm2 meets the 0.045 mm2 budget but not the 0.040 mm2 aim.
 - The p-well to deep n-well junction of the core is extracted as capacitance only, so its leakage into S0 at 125 C (a few nA against Q1's 4.3 uA) is not simulated. In low power, leakage of the stack's up-device drains and of the generator's branch B lifts VREF above 110 C (design note on where the curvature comes from).
