@@ -38,7 +38,7 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics with min
 | largest nfet_01v8 terminal pair through start-up at 5.5 V, full rate (V) | 1.8 | 1.16 | 1.36 | 1.18 | met |
 | the same in low power (V) | 1.8 (own row) | 1.48 | 1.54 | 1.44 | met |
 | generator's triode gate through MODE changes at 5.5 V (V) | 1.8 (own row) | 1.38 | 1.28 | 1.50 | met |
-| generator's triode gate through EN, MODE and dip events in both modes at 5.5 V (V) | 1.8 (own row) | 1.52 | 1.56 | 1.50 | met |
+| generator's triode gate through EN, MODE and dip events (1 us edges) in both modes at 5.5 V (V) | 1.8 (own row) | 1.52 | 1.56 | 1.50 | met |
 | buffer phase margin, full rate / low power (deg) | 45 | 55.0 / 57.5 | 58.7 / 61.6 | 51.2 / 53.0 | met |
 | generator loop phase margin, full rate / low power (deg) | 45 | 70.8 / 71.8 | 74.0 / 75.5 | 66.0 / 66.7 | met |
 | model against transistors, full rate / low power (mV) | 1.5 | 0.32 / 0.22 | 0.21 / 0.28 | 0.46 / 0.19 | met |
@@ -46,7 +46,7 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics with min
 | the same in low power (uVrms) | 60 (own stretch row) | 87.2 | | | missed |
 | recovery after EN cycling, worse mode (us) | 300 (own row) | 187.5 | 296.2 | 85.4 | met |
 | recovery after MODE changes, worst direction (us) | 300 (own row) | 17.9 | 15.3 | 20.9 | met |
-| recovery after a dip to 1.0 V for 200 us, worse mode (us) | 300 (own row) | 91.8 | 93.6 | 61.2 | met |
+| recovery after a dip to 1.0 V for 200 us with 1 us edges, worse mode (us) | 300 (own row) | 91.8 | 93.6 | 61.2 | met |
 | smallest up-device VDS/UT, both modes, every code | 5 (own row) | 6.35 | 6.84 | 5.85 | met |
 | generator current spread over 2.7 to 5.5 V (%) | 5 (own row) | 1.08 | 1.22 | 2.48 | met |
 

@@ -87,7 +87,7 @@ Run A is the CI run of commit 3f5db1f (`.ci/run` in a clean clone with an empty 
 | settling, VREF within 0.5% | from the start of a 10 us ramp to 2.7 V, full rate | 189.1 | 231.1 | 260.6 | us | extracted, A |
 | recovery after EN low for 100 us | VREF within 0.5%, worse mode | 85.4 | 187.5 | 296.2 | us | extracted, A |
 | recovery after a MODE change | worst direction, within 0.5% | 15.3 | 17.9 | 20.9 | us | extracted, A |
-| recovery after a dip to 1.0 V for 200 us | EN high, within 0.5%, worse mode | 61.2 | 91.8 | 93.6 | us | extracted, A |
+| recovery after a dip to 1.0 V for 200 us | EN high, 1 us edges, within 0.5%, worse mode | 61.2 | 91.8 | 93.6 | us | extracted, A |
 | buffer phase margin | into 100 pF, worse mode | 51.2 | 55.0 | 58.7 | deg | extracted, A |
 | generator loop phase margin | worse mode | 66.0 | 70.8 | 74.0 | deg | extracted, A |
 | output noise, full rate | 10 Hz to 100 kHz, from .noise, tt only | | 43.5 | | uVrms | extracted, A |
@@ -95,7 +95,7 @@ Run A is the CI run of commit 3f5db1f (`.ci/run` in a clean clone with an empty 
 | largest nfet_01v8 terminal pair, start-up at 5.5 V | full rate, 10 us and 1 ms ramps | 1.16 | 1.16 | 1.36 | V | extracted, A |
 | the same in low power | | 1.44 | 1.48 | 1.54 | V | extracted, A |
 | generator's triode gate through MODE changes | 5.5 V | 1.28 | 1.38 | 1.50 | V | extracted, A |
-| generator's triode gate through EN, MODE and dip events in both modes | 5.5 V | 1.50 | 1.52 | 1.56 | V | extracted, A |
+| generator's triode gate through EN, MODE and dip events in both modes | 5.5 V, dips with 1 us edges | 1.50 | 1.52 | 1.56 | V | extracted, A |
 | smallest up-device VDS/UT | -40 to 125 C, both modes, every level | 5.85 | 6.35 | 6.84 | | extracted, A |
 | model against transistors, full rate | largest error over -40 to 125 C at the model's chosen level | 0.21 | 0.32 | 0.46 | mV | model and extracted, A |
 | model against transistors, low power | same | 0.19 | 0.22 | 0.28 | mV | model and extracted, A |
